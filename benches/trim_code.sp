@@ -1,0 +1,17 @@
+* trim_code: puts code trim_try on the pins and measures f0 into trim_f0
+.control
+remcirc
+let tmp = $trim_try
+foreach trim_pin 4 3 2 1 0
+  let trim_weight = 2^$trim_pin
+  let trim_level = (tmp >= trim_weight)*1.1
+  let tmp = tmp - (tmp >= trim_weight)*trim_weight
+  alter vb$trim_pin dc = $&trim_level
+end
+ac dec 400 30 200
+let trim_hdb = db(i(vsense))
+let trim_slope = deriv(trim_hdb)
+meas ac trim_fpk when trim_slope=0 fall=1
+set trim_f0 = "$&trim_fpk"
+destroy
+.endc
