@@ -38,12 +38,13 @@ xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd
 .control
 source benches/trim_search.sp
 
-let level = $trim_corner_vdd
-foreach pin 0 1 2 3 4
-  let on = @vb$pin[dc] > 0
-  let top = on*level
-  alter vb$pin dc = $&top
-  alter @vb$pin[pwl] = [ 0 0 1m $&top ]
+* hold the code on the pins through the supply ramp
+let rest = $trim_code
+foreach pin 4 3 2 1 0
+  let weight = 2^$pin
+  let top = (rest ge weight)*$trim_corner_vdd
+  let rest = rest - (rest ge weight)*weight
+  alter vb$pin pwl = [ 0 0 1m $&top ]
 end
 
 * 8 periods after 193 ms of settling

@@ -4,8 +4,8 @@ remcirc
 let tmp = $trim_try
 foreach trim_pin 4 3 2 1 0
   let trim_weight = 2^$trim_pin
-  let trim_level = (tmp >= trim_weight)*1.1
-  let tmp = tmp - (tmp >= trim_weight)*trim_weight
+  let trim_level = (tmp ge trim_weight)*1.1
+  let tmp = tmp - (tmp ge trim_weight)*trim_weight
   alter vb$trim_pin dc = $&trim_level
 end
 ac dec 400 30 200

@@ -22,7 +22,7 @@ foreach trim_bit 16 8 4 2 1
   let tmp = $trim_code + $trim_bit
   set trim_try = "$&tmp"
   source benches/trim_code.sp
-  if $trim_f0 < 75
+  if $trim_f0 lt 75
     set trim_code = $trim_try
   end
 end
@@ -34,9 +34,9 @@ set trim_low_f0 = $trim_f0
 let tmp = $trim_code + 1
 set trim_try = "$&tmp"
 set trim_f0 = $trim_low_f0
-if $trim_try < 32
+if $trim_try lt 32
   source benches/trim_code.sp
-  let tmp = abs($trim_f0 - 75) < abs($trim_low_f0 - 75)
+  let tmp = abs($trim_f0 - 75) lt abs($trim_low_f0 - 75)
   if tmp
     set trim_code = $trim_try
   else

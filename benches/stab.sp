@@ -1,0 +1,78 @@
+* stab: phase margin of the filter loop, trimmed, Tian probe between RGM b and n
+.include ../cells/cdta.spice
+.include stab_top.spice
+
+* supply ramps in 1 ms
+vvdd VDD 0 dc {vdd} pwl(0 0 1m {vdd})
+btemp tmon 0 v=temper
+rtemp tmon 0 1meg
+
+* input: current source behind 1 GOhm and 5 pF
+iin 0 iin dc 0 ac 1 sin(0 2n 75 0 0 0)
+rsh iin 0 1g
+csh iin 0 5p
+
+* PTAT reference, cascoded source from VDD
+biref VDD iref i = 5n*(temper + 273.15)/300.15
+rref iref 0 10g
+cref iref 0 1p
+
+* code pins through 1 kOhm; each ramps with the supply once the code is set
+vb0 b0d 0 dc 0 pwl(0 0 1m 0)
+vb1 b1d 0 dc 0 pwl(0 0 1m 0)
+vb2 b2d 0 dc 0 pwl(0 0 1m 0)
+vb3 b3d 0 dc 0 pwl(0 0 1m 0)
+vb4 b4d 0 dc 0 pwl(0 0 1m 0)
+rb0 b0d b0 1k
+rb1 b1d b1 1k
+rb2 b2d b2 1k
+rb3 b3d b3 1k
+rb4 b4d b4 1k
+
+xdut VDD 0 iin bp iref b0 b1 b2 b3 b4 rowan_biquad_stab
+
+* load: mirror input, read through a zero-volt source
+vsense bp bpl 0
+xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+.control
+source benches/trim_search.sp
+
+* code pins at the corner's supply
+let code = $trim_code
+foreach pin 4 3 2 1 0
+  let weight = 2^$pin
+  let top = (code ge weight)*$trim_corner_vdd
+  let code = code - (code ge weight)*weight
+  alter vb$pin dc = $&top
+end
+
+* The filter loop is the only loop with gain. The local loops are current
+* mirrors, which have no feedback amplifier and need no probe.
+
+* voltage injection, tv = -v(nb)/v(n)
+alter @iin[acmag] = 0
+alter @v.xdut.vprobe[acmag] = 1
+ac dec 50 1 100k
+let tv = -v(xdut.nb)/v(xdut.n)
+set voltage_run = $curplot
+
+* current injection into n, ti = -i/(i + 1) with i flowing from nb to n
+alter @v.xdut.vprobe[acmag] = 0
+alter @i.xdut.iprobe[acmag] = 1
+ac dec 50 1 100k
+let forward = -i(v.xdut.vprobe)
+let ti = -forward/(forward + 1)
+
+* Tian's combination, loop gain T with 1 + T in the denominator
+let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac f_unity when loop_mag=1 fall=1
+meas ac phase_unity find loop_phase at=f_unity
+let low_gain = loop_mag[0]
+let pm = 180 + phase_unity
+echo "loop gain at 1 Hz $&low_gain, unity at $&f_unity Hz"
+echo "pm_deg = $&pm"
+.endc
+.end
