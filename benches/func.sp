@@ -47,14 +47,14 @@ foreach pin 4 3 2 1 0
   alter vb$pin pwl = [ 0 0 1m $&top ]
 end
 
-* 8 periods after 193 ms of settling
-tran 20u 300m 193.333m
-linearize i(vsense)
-let w = 2*pi*75
-let re = 2*mean(i(vsense)*cos(w*time))
-let im = 2*mean(i(vsense)*sin(w*time))
-let amp = sqrt(re^2 + im^2)
-let gain = 20*log10(amp/2n)
+* 8 periods after 16 periods of settling, 800 points a period
+let period = 1/75
+let step = period/800
+let start = 16*period
+let stop = 24*period
+tran $&step $&stop $&start $&step
+source benches/tone.sp
+let gain = 20*log10($tone_amp/2n)
 echo "trim_code = $trim_code"
 echo "gain_db = $&gain"
 .endc

@@ -41,16 +41,9 @@ echo "trim_code = $trim_code"
 echo "trim_err_pct = $trim_err_pct"
 
 * response at the corner's own supply and temperature
-ac dec 400 20 300
-let response = db(i(vsense))
-let slope = deriv(response)
-meas ac f0 when slope=0 fall=1
-meas ac peak find response at=f0
-let edge = peak - 3.0103
-meas ac low when response=edge rise=1
-meas ac high when response=edge fall=1
-let q = f0/(high - low)
-echo "q = $&q"
-echo "gain_db = $&peak"
+source benches/peak.sp
+echo "f0_hz = $peak_f0"
+echo "q = $peak_q"
+echo "gain_db = $peak_gain_db"
 .endc
 .end

@@ -42,17 +42,13 @@ let supply = -1e9*i(vvdd)*$trim_corner_vdd
 echo "trim_code = $trim_code"
 echo "supply_nw = $&supply"
 
+source benches/peak.sp
+echo "f0 = $peak_f0"
+echo "q = $peak_q"
+echo "gain_db = $peak_gain_db"
+
 ac dec 100 1 10k
 let response = db(i(vsense))
-let slope = deriv(response)
-meas ac f0 when slope=0 fall=1
-meas ac peak find response at=f0
-let edge = peak - 3.0103
-meas ac low when response=edge rise=1
-meas ac high when response=edge fall=1
-let q = f0/(high - low)
-echo "q = $&q"
-echo "gain_db = $&peak"
 let phase = 180/pi*cph(i(vsense))
 wrdata response.dat response phase
 .endc

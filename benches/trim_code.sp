@@ -8,10 +8,6 @@ foreach trim_pin 4 3 2 1 0
   let tmp = tmp - (tmp ge trim_weight)*trim_weight
   alter vb$trim_pin dc = $&trim_level
 end
-ac dec 400 30 200
-let trim_hdb = db(i(vsense))
-let trim_slope = deriv(trim_hdb)
-meas ac trim_fpk when trim_slope=0 fall=1
-set trim_f0 = "$&trim_fpk"
-destroy
+source benches/peak.sp
+set trim_f0 = $peak_f0
 .endc

@@ -1,0 +1,74 @@
+* noise: input-referred noise 0.5-150 Hz of the trimmed filter
+.include ../cells/cdta.spice
+.include ../cells/rowan_biquad.spice
+
+vvdd VDD 0 dc {vdd}
+btemp tmon 0 v=temper
+rtemp tmon 0 1meg
+
+* input: current source behind 1 GOhm and 5 pF
+iin 0 iin dc 0 ac 1
+rsh iin 0 1g
+csh iin 0 5p
+
+* PTAT reference, cascoded source from VDD
+biref VDD iref i = 5n*(temper + 273.15)/300.15
+rref iref 0 10g
+cref iref 0 1p
+
+* code pins through 1 kOhm
+vb0 b0d 0 dc 0
+vb1 b1d 0 dc 0
+vb2 b2d 0 dc 0
+vb3 b3d 0 dc 0
+vb4 b4d 0 dc 0
+rb0 b0d b0 1k
+rb1 b1d b1 1k
+rb2 b2d b2 1k
+rb3 b3d b3 1k
+rb4 b4d b4 1k
+
+xdut VDD 0 iin bp iref b0 b1 b2 b3 b4 rowan_biquad
+
+* load: mirror input, read through a zero-volt source
+vsense bp bpl 0
+xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* output noise voltage of nout is the load current's noise, 1 V per A
+hsense nout 0 vsense 1
+
+.control
+source benches/trim_search.sp
+
+* code on the pins at the corner's supply
+let rest = $trim_code
+foreach pin 4 3 2 1 0
+  let weight = 2^$pin
+  let top = (rest ge weight)*$trim_corner_vdd
+  let rest = rest - (rest ge weight)*weight
+  alter vb$pin dc = $&top
+end
+
+* input-referred power over 0.5-150 Hz
+* At 65 points a decade the sweep ends at 149.93 Hz, the last point below
+* 150 Hz, so the last density is held over the rest of the band.
+noise v(nout) iin dec 65 0.5 150
+setplot noise1
+let band = inoise_spectrum^2
+let power = integ(band)
+let last = length(frequency) - 1
+let total = power[last] + band[last]*(150 - frequency[last])
+let in_rms = 1e12*sqrt(total)
+echo "trim_code = $trim_code"
+echo "in_rms_pa = $&in_rms"
+
+* output densities at 1 and 10 Hz
+noise v(nout) iin dec 1 1 10
+setplot noise3
+let out_1hz = 1e15*onoise_spectrum[0]
+let out_10hz = 1e15*onoise_spectrum[1]
+
+echo "out_1hz_fa = $&out_1hz"
+echo "out_10hz_fa = $&out_10hz"
+.endc
+.end

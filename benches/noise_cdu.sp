@@ -1,0 +1,29 @@
+* noise_cdu: output noise current of the CDU at z
+vvdd VDD 0 dc {vdd}
+
+* bias at code 13; n takes the DC copy current of RGM b
+iib ib 0 dc 1.665n
+inb 0 n dc 3.33n
+
+* p stays at its own bias; the source only names an input for the analysis
+ip 0 p dc 0 ac 1
+
+xcdu VDD 0 p n z vref ib cdu
+
+* z into a source at the vref potential, which senses its current
+vz z 0 dc 0.35
+hsense nout 0 vz 1
+
+.control
+op
+let level = v(vref)
+alter vz dc = $&level
+
+noise v(nout) ip dec 1 1 10
+setplot noise1
+let out_1hz = 1e15*onoise_spectrum[0]
+let out_10hz = 1e15*onoise_spectrum[1]
+echo "cdu_1hz_fa = $&out_1hz"
+echo "cdu_10hz_fa = $&out_10hz"
+.endc
+.end

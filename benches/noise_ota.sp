@@ -1,0 +1,36 @@
+* noise_ota: output noise current of the OTA at xp
+vvdd VDD 0 dc {vdd}
+
+* bias at code 13
+iib ib 0 dc 0.9075n
+
+* vref level from a copy of the CDU's vref diode at two units of ib_cdu
+irep 0 rep dc 3.33n
+xrep rep rep 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* z, vref, xp and xn sit on quiet sources at that level; xp's senses the output
+vvref vref 0 dc 0.35
+vz z 0 dc 0.35 ac 1
+vxp xp 0 dc 0.35
+vxn xn 0 dc 0.35
+
+xota VDD 0 z vref xp xn ib ota
+
+hsense nout 0 vxp 1
+
+.control
+op
+let level = v(rep)
+alter vvref dc = $&level
+alter vz dc = $&level
+alter vxp dc = $&level
+alter vxn dc = $&level
+
+noise v(nout) vz dec 1 1 10
+setplot noise1
+let out_1hz = 1e15*onoise_spectrum[0]
+let out_10hz = 1e15*onoise_spectrum[1]
+echo "ota_1hz_fa = $&out_1hz"
+echo "ota_10hz_fa = $&out_10hz"
+.endc
+.end

@@ -1,0 +1,36 @@
+* noise_rgm: output noise current of the RGM at op
+vvdd VDD 0 dc {vdd}
+
+* bias at code 13
+iib ib 0 dc 1.665n
+
+* vref level from a copy of the CDU's vref diode at two units of ib_cdu
+irep 0 rep dc 3.33n
+xrep rep rep 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* in, vref, op and on sit on quiet sources at that level; op's senses the output
+vvref vref 0 dc 0.35
+vin in 0 dc 0.35 ac 1
+vop op 0 dc 0.35
+von on 0 dc 0.35
+
+xrgm VDD 0 in vref op on ib rgm
+
+hsense nout 0 vop 1
+
+.control
+op
+let level = v(rep)
+alter vvref dc = $&level
+alter vin dc = $&level
+alter vop dc = $&level
+alter von dc = $&level
+
+noise v(nout) vin dec 1 1 10
+setplot noise1
+let out_1hz = 1e15*onoise_spectrum[0]
+let out_10hz = 1e15*onoise_spectrum[1]
+echo "rgm_1hz_fa = $&out_1hz"
+echo "rgm_10hz_fa = $&out_10hz"
+.endc
+.end

@@ -1,0 +1,62 @@
+* psrr: output current at 75 Hz for a 10 mV 75 Hz tone on the supply, trimmed, no input
+.include ../cells/cdta.spice
+.include ../cells/rowan_biquad.spice
+
+* supply ramps in 1 ms, with the tone in series
+vvdd VDDS 0 dc {vdd} pwl(0 0 1m {vdd})
+vtone VDD VDDS dc 0 sin(0 10m 75 0 0 0)
+btemp tmon 0 v=temper
+rtemp tmon 0 1meg
+
+* input: current source at zero behind 1 GOhm and 5 pF
+iin 0 iin dc 0 ac 1
+rsh iin 0 1g
+csh iin 0 5p
+
+* PTAT reference, cascoded source from VDD
+biref VDD iref i = 5n*(temper + 273.15)/300.15
+rref iref 0 10g
+cref iref 0 1p
+
+* code pins through 1 kOhm; each ramps with the supply once the code is set
+vb0 b0d 0 dc 0 pwl(0 0 1m 0)
+vb1 b1d 0 dc 0 pwl(0 0 1m 0)
+vb2 b2d 0 dc 0 pwl(0 0 1m 0)
+vb3 b3d 0 dc 0 pwl(0 0 1m 0)
+vb4 b4d 0 dc 0 pwl(0 0 1m 0)
+rb0 b0d b0 1k
+rb1 b1d b1 1k
+rb2 b2d b2 1k
+rb3 b3d b3 1k
+rb4 b4d b4 1k
+
+xdut VDD 0 iin bp iref b0 b1 b2 b3 b4 rowan_biquad
+
+* load: mirror input, read through a zero-volt source
+vsense bp bpl 0
+xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+.control
+source benches/trim_search.sp
+
+* hold the code on the pins through the supply ramp
+let rest = $trim_code
+foreach pin 4 3 2 1 0
+  let weight = 2^$pin
+  let top = (rest ge weight)*$trim_corner_vdd
+  let rest = rest - (rest ge weight)*weight
+  alter vb$pin pwl = [ 0 0 1m $&top ]
+end
+
+* 8 periods after 16 periods of settling, 800 points a period
+let period = 1/75
+let step = period/800
+let start = 16*period
+let stop = 24*period
+tran $&step $&stop $&start $&step
+source benches/tone.sp
+echo "trim_code = $trim_code"
+let tone_pa = 1e12*$tone_amp
+echo "iout_pk_pa = $&tone_pa"
+.endc
+.end

@@ -1,0 +1,78 @@
+* startup: time from the start of a supply ramp until supply and output currents hold within 1%
+.include ../cells/cdta.spice
+.include ../cells/rowan_biquad.spice
+
+* supply ramps in 1 ms
+vvdd VDD 0 dc {vdd} pwl(0 0 1m {vdd})
+btemp tmon 0 v=temper
+rtemp tmon 0 1meg
+
+* input: current source at zero behind 1 GOhm and 5 pF
+iin 0 iin dc 0 ac 1
+rsh iin 0 1g
+csh iin 0 5p
+
+* PTAT reference, cascoded source from VDD
+biref VDD iref i = 5n*(temper + 273.15)/300.15
+rref iref 0 10g
+cref iref 0 1p
+
+* code pins through 1 kOhm; each ramps with the supply once the code is set
+vb0 b0d 0 dc 0 pwl(0 0 1m 0)
+vb1 b1d 0 dc 0 pwl(0 0 1m 0)
+vb2 b2d 0 dc 0 pwl(0 0 1m 0)
+vb3 b3d 0 dc 0 pwl(0 0 1m 0)
+vb4 b4d 0 dc 0 pwl(0 0 1m 0)
+rb0 b0d b0 1k
+rb1 b1d b1 1k
+rb2 b2d b2 1k
+rb3 b3d b3 1k
+rb4 b4d b4 1k
+
+xdut VDD 0 iin bp iref b0 b1 b2 b3 b4 rowan_biquad
+
+* load: mirror input, read through a zero-volt source
+vsense bp bpl 0
+xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+.control
+source benches/trim_search.sp
+
+* hold the code on the pins through the supply ramp
+let rest = $trim_code
+foreach pin 4 3 2 1 0
+  let weight = 2^$pin
+  let top = (rest ge weight)*$trim_corner_vdd
+  let rest = rest - (rest ge weight)*weight
+  alter vb$pin pwl = [ 0 0 1m $&top ]
+end
+
+tran 20u 150m
+let supply = -i(vvdd)
+let out = i(vsense)
+
+* final values from the last 10 ms
+meas tran supply_final avg supply from=140m to=150m
+meas tran out_final avg out from=140m to=150m
+
+* worse of the two relative errors less the 1% band, settled after its last crossing
+let supply_rel = abs(supply/supply_final - 1) - 0.01
+let out_rel = abs(out/out_final - 1) - 0.01
+let worst = (supply_rel + out_rel + abs(supply_rel - out_rel))/2
+meas tran settle when worst=0 cross=LAST
+let settle_ms = 1e3*settle
+let supply_na = 1e9*supply_final
+let out_na = 1e9*out_final
+
+* a last crossing out of the band would be no settling at all
+let last = length(time) - 1
+if worst[last] gt 0
+  echo "Error: startup: a current is outside its 1% band at the end of the run"
+else
+  echo "trim_code = $trim_code"
+  echo "supply_na = $&supply_na"
+  echo "out_na = $&out_na"
+  echo "settle_ms = $&settle_ms"
+end
+.endc
+.end

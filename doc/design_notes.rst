@@ -1,0 +1,73 @@
+Design notes
+============
+
+Each entry is a failure met while building the circuit or its benches, with
+its cause and the fix taken. Figures are schematic simulations at the
+typical corner unless an entry says otherwise.
+
+DTMOS source-well current larger than the drain current
+-------------------------------------------------------
+
+The first pair devices (W = 16 um, L = 1 um, one finger) ran at
+V_SG = 0.5 V, where the kit's source-well diode carried five times the drain
+current at 27 C and thirteen times at 70 C. The current is almost all
+sidewall (the area term of the p+/n-well diode is small), so it scales with
+the source perimeter that does not face the gate. Every DTMOS device now has
+two fingers around one shared source strip, so only the two short strip ends
+count (ps = W + 0.58 um), L is 0.5 um, and W was raised four times to bring
+V_SG down. The degeneration devices are drawn with both ends as strips shared
+with the pair. At 27 C the well current is now about 5% of the drain current.
+The vertical pnp of the same junction is not in the MOS model and is added
+only by the ``dtmos`` bench.
+
+Degeneration gated by vref alone gave a one-sided transfer
+-----------------------------------------------------------
+
+The first transconductor had one degeneration device between the split
+tails with its gate and well at vref. With the input driven against a fixed
+vref the input common mode moves with the signal, while the degeneration
+device does not, so the transfer compressed on one side only (the on output
+swung +1 nA and -6.6 nA for +-200 mV). The degeneration is now two halves,
+one gated by each input, so it follows the common mode. In weak inversion
+the output is then 2 sinh(v/UT)/(r + 1 + cosh(v/UT)) of the tail, and
+r = B/a = 1.5 gives the flattest curve. The z and x swings were halved to
+50 mV (C1 = C2 = 80 pF) to stay inside that curve.
+
+Gain at f0 of -2.6 dB from the well conductances
+------------------------------------------------
+
+With every ratio at one, the trimmed filter peaked at -2.6 dB. The DTMOS
+wells of the pair devices load z and x (together about 8 nS on z and 3 nS on
+x against gmR = 33 nS), and the CDU's p mirror lost 5% to its own well
+current. The CDU now scales its output by 1.36 (p and n paths alike, so its
+DC balance holds), which brings the typical gain to +0.2 dB. This is a
+first-cut fix. The well conductances grow much faster with temperature than
+gmR, so at ff_hot (70 C) the gain is still -3.5 dB, and function_corners
+stays open until the wells are smaller.
+
+Trim LSB leg below the kit's least width
+----------------------------------------
+
+Scaling the OTA's trim unit down to 0.36 um gave an nfet_01v8 with no model
+bin, and ngspice stopped with "could not find a valid modelname". The
+reference diode was doubled to 260 um, so every unit is at least 0.72 um.
+
+Binary-weighted trim steps are uneven
+-------------------------------------
+
+The trim sweep shows f0 steps of 1.0 Hz at the LSB and up to 2.0 Hz where the
+16 leg switches in. The legs are single devices of 1 to 16 unit widths, and
+the narrow LSB devices carry less current per micron than the wide ones. The
+steps stay monotonic and below 2.7%, so the nearest code is within 1.4% of
+75 Hz at the typical corner. Legs built of repeated unit devices would remove
+the error; that change is still open.
+
+Control-language traps in the benches
+-------------------------------------
+
+Two ngspice traps made the first func run measure the wrong code. A ``>`` or
+``<`` inside a ``let`` is an output redirection, not a comparison, so
+``let on = x > 0`` wrote a file and left the code pins high. An ``alter`` of
+``@vb$pin[pwl]`` is silently ignored, because ``$pin[...]`` reads as an index
+of the variable, so the transient ran at code 0. The benches now use ``gt``,
+``lt`` and ``ge``, and ``alter vb$pin pwl = [...]``.

@@ -1,0 +1,121 @@
+"""Known-answer tests of the measurement scripts that the benches source."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# parallel RLC driven by iin; the current in R is an exact band-pass
+BANDPASS = """* ideal band-pass, f0 {f0} Hz, Q {q}
+iin 0 a dc 0 ac 1
+c1 a 0 1u
+l1 a 0 {inductance}
+vsense a r 0
+r1 r 0 {r_sense}
+{shunt}
+.control
+source benches/peak.sp
+echo "f0 = $peak_f0"
+echo "q = $peak_q"
+echo "gain = $peak_gain_db"
+.endc
+.end
+"""
+
+TONE = """* known tone and harmonics
+isig 0 a dc 3n sin(0 2n 75 0 0 0)
+{harmonics}
+vsense a 0 0
+.control
+tran 16.6667u 320m 213.333m 16.6667u
+source benches/tone.sp
+echo "amp = $tone_amp"
+echo "thd = $tone_thd_pct"
+.endc
+.end
+"""
+
+
+def run(tmp_path, text):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def figure(log, name):
+    match = re.search(rf"^{name} = ([-+0-9.eE]+)", log, re.MULTILINE)
+    assert match, f"no {name} in the log:\n{log[-2000:]}"
+    return float(match.group(1))
+
+
+def bandpass(f0, q, split):
+    w0 = 2 * math.pi * f0
+    inductance = 1 / (w0 ** 2 * 1e-6)
+    resistance = q * math.sqrt(inductance / 1e-6)
+    # a second equal branch halves the sensed current and keeps Q
+    if split:
+        return BANDPASS.format(f0=f0, q=q, inductance=inductance, r_sense=2 * resistance,
+                               shunt=f"r2 a 0 {2 * resistance}")
+    return BANDPASS.format(f0=f0, q=q, inductance=inductance, r_sense=resistance, shunt="")
+
+
+@pytest.mark.parametrize("f0, q, split, gain", [
+    (75.0, 0.94, False, 0.0),
+    (60.0, 1.10, True, -6.0206),
+    (110.0, 0.80, False, 0.0),
+])
+def test_peak_known_bandpass(tmp_path, f0, q, split, gain):
+    code, log = run(tmp_path, bandpass(f0, q, split))
+    assert code == 0, log[-2000:]
+    assert figure(log, "f0") == pytest.approx(f0, rel=2e-3)
+    assert figure(log, "q") == pytest.approx(q, rel=5e-3)
+    assert figure(log, "gain") == pytest.approx(gain, abs=0.02)
+
+
+def test_peak_fails_without_a_peak(tmp_path):
+    lowpass = """* low-pass, no peak in the band
+iin 0 a dc 0 ac 1
+c1 a 0 1u
+vsense a r 0
+r1 r 0 100
+.control
+source benches/peak.sp
+echo "f0 = $peak_f0"
+.endc
+.end
+"""
+    code, log = run(tmp_path, lowpass)
+    assert "Error" in log or code != 0
+    assert not re.search(r"^f0 = [-+0-9.eE]+", log, re.MULTILINE)
+
+
+@pytest.mark.parametrize("second, third", [(40e-12, 20e-12), (20e-12, 40e-12), (0.0, 0.0)])
+def test_tone_known_harmonics(tmp_path, second, third):
+    harmonics = (f"ih2 0 a dc 0 sin(0 {second} 150 0 0 0)\n"
+                 f"ih3 0 a dc 0 sin(0 {third} 225 0 0 90)")
+    code, log = run(tmp_path, TONE.format(harmonics=harmonics))
+    assert code == 0, log[-2000:]
+    assert figure(log, "amp") == pytest.approx(2e-9, rel=2e-3)
+    expected = 100 * math.hypot(second, third) / 2e-9
+    assert figure(log, "thd") == pytest.approx(expected, abs=0.005)
+
+
+def test_tone_fails_without_a_transient(tmp_path):
+    text = TONE.format(harmonics="").replace("tran 16.6667u 320m 213.333m 16.6667u", "op")
+    code, log = run(tmp_path, text)
+    assert "Error" in log or code != 0
+    assert not re.search(r"^amp = [-+0-9.eE]+", log, re.MULTILINE)
+
+
+def test_tone_fails_on_a_short_window(tmp_path):
+    text = TONE.format(harmonics="").replace("tran 16.6667u 320m 213.333m 16.6667u",
+                                             "tran 16.6667u 266.667m 213.333m 16.6667u")
+    code, log = run(tmp_path, text)
+    assert "Error" in log
+    assert not re.search(r"^amp = [-+0-9.eE]+", log, re.MULTILINE)
