@@ -39,10 +39,12 @@ xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd
 * every terminal to the voltage that the filter's operating point gives, so
 * the copies load nothing in the macro. The pnp is one 0.68 x 0.68 um emitter
 * scaled to the device's source area by m, because the kit's mult only
-* scales the mismatch spread. Sizes follow the cells.
+* scales the mismatch spread. Sizes are copied from the cells and must be
+* kept in step with them.
 
 * CDU, well on net a, source at VDD
-vcdu_g cdu_g 0 0
+* The well starts at VDD, so the copies carry nothing during the trim search.
+vcdu_g cdu_g 0 dc {vdd}
 vpa_d pa_d 0 0
 xpa pa_d cdu_g VDD cdu_g sky130_fd_pr__pfet_01v8 w=64 l=1 nf=2 as=9.28 ad=18.56 ps=64.58 pd=129.16
 xpa_q pa_c cdu_g VDD sky130_fd_pr__pnp_05v5_W0p68L0p68 m={9.28/0.4624} mult={9.28/0.4624}
@@ -170,10 +172,26 @@ alter vb2c_d dc = v(xdut.n)
 * leakage over drain current in percent, device by device
 op
 foreach device pa pz o1m o1q o2m o2q a1m a1c a2m a2c b1m b1c b2m b2c
+  let drain = i(v{$device}_d)
+  let collector = i(v{$device}_c)
   let junction = @m.x{$device}.msky130_fd_pr__pfet_01v8[ibs]
-  let leak_{$device} = 100*(i(v{$device}_c) + junction)/i(v{$device}_d)
+  let leak_{$device} = 100*(collector + junction)/drain
   let shown = leak_{$device}
-  echo "dtmos: $device at V_SG $&v(VDD) leaks $&shown %"
+  echo "dtmos: $device drain $&drain A, pnp $&collector A, source-well $&junction A, $&shown %"
 end
+
+compose cdu values $&leak_pa $&leak_pz
+compose ota values $&leak_o1m $&leak_o1q $&leak_o2m $&leak_o2q
+compose rgm values $&leak_a1m $&leak_a1c $&leak_a2m $&leak_a2c $&leak_b1m $&leak_b1c $&leak_b2m $&leak_b2c
+let leak_cdu = vecmax(cdu)
+let leak_ota = vecmax(ota)
+let leak_rgm = vecmax(rgm)
+compose cells values $&leak_cdu $&leak_ota $&leak_rgm
+let leak = vecmax(cells)
+echo "trim_code = $trim_code"
+echo "leak_cdu_pct = $&leak_cdu"
+echo "leak_ota_pct = $&leak_ota"
+echo "leak_rgm_pct = $&leak_rgm"
+echo "leak_pct = $&leak"
 .endc
 .end

@@ -1,11 +1,12 @@
 * noise_cdu: output noise current of the CDU at z
 vvdd VDD 0 dc {vdd}
 
-* bias at code 13; n takes the DC copy current of RGM b
-iib ib 0 dc 1.665n
-inb 0 n dc 3.33n
+* bias at code 13, 5 nA x unit/4 x (52 + code)/65 for a trim unit of 2.664 um
+* n takes the DC copy current of RGM b, two of its units
+iib ib 0 dc {5n*2.664/4}
+inb 0 n dc {2*5n*2.664/4}
 
-* p stays at its own bias; the source only names an input for the analysis
+* p stays at its own bias, and this source only names an input for .noise
 ip 0 p dc 0 ac 1
 
 xcdu VDD 0 p n z vref ib cdu

@@ -30,8 +30,8 @@ device does not, so the transfer compressed on one side only (the on output
 swung +1 nA and -6.6 nA for +-200 mV). The degeneration is now two halves,
 one gated by each input, so it follows the common mode. In weak inversion
 the output is then 2 sinh(v/UT)/(r + 1 + cosh(v/UT)) of the tail, and
-r = B/a = 1.5 gives the flattest curve. The z and x swings were halved to
-50 mV (C1 = C2 = 80 pF) to stay inside that curve.
+r = B/a = 1.5 gives the flattest curve, which holds THD near 0.3% up to
+about 50 mV on the input.
 
 Gain at f0 of -2.6 dB from the well conductances
 ------------------------------------------------
@@ -44,6 +44,17 @@ DC balance holds), which brings the typical gain to +0.2 dB. This is a
 first-cut fix. The well conductances grow much faster with temperature than
 gmR, so at ff_hot (70 C) the gain is still -3.5 dB, and function_corners
 stays open until the wells are smaller.
+
+THD of 2.5% once the CDU gain was raised
+-----------------------------------------
+
+The CDU's gain of 1.36 raised the core current at f0 by the same factor, so
+z swung about 80 mV instead of 50 mV and the ``thd`` bench read 2.54% at tt
+(2.39% at ss_cold, 2.06% at ff_hot). C1 was doubled to 160 pF and the RGM
+and CDU currents with it, which halves the z swing and leaves f0, Q and the
+gain as they were. THD is now 0.97% at tt and 0.99% at ss_cold, and the
+supply power rose from 55 to 100 nW. Both figures are from ``signoff sim`` of
+the ``thd`` and ``power`` benches on the schematic.
 
 Trim LSB leg below the kit's least width
 ----------------------------------------
