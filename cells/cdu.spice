@@ -6,12 +6,12 @@
 .subckt cdu VDD VSS p n z vref ib
 
 * bias
-xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
 * two units each, the current of RGM b's copy output
-xpbp1 p ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xpbp2 p ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xpbr1 vref ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xpbr2 vref ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xpbp1 p ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xpbp2 p ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xpbr1 vref ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xpbr2 vref ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
 
 * vref, referred to VSS
 xnr vref vref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58

@@ -5,11 +5,11 @@
 .subckt ota VDD VSS z vref xp xn ib
 
 * bias mirror, each tail unit = ib
-xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xt1a s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xt1b s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xt2a s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xt2b s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xt1a s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xt1b s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xt2a s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xt2b s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
 
 * input side, one well on net z
 xm1m d1 z s1 z sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=4 as=46.4 ad=69.6 ps=321.16 pd=641.74

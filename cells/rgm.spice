@@ -9,13 +9,13 @@
 .subckt rgm VDD VSS in vref op on ib
 
 * bias mirror, each tail unit = ib
-xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xt1a s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xt1b s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xt1c s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xt2a s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xt2b s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xt2c s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=16 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xt1a s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xt1b s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xt1c s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xt2a s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xt2b s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xt2c s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
 
 * input side, one well on net in
 xm1m on in s1 in sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=4 as=23.2 ad=34.8 ps=161.16 pd=321.74
