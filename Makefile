@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cells run test signoff
+.PHONY: setup cells run test signoff blocks
 
 setup:
 	apt-get update -qq
@@ -24,4 +24,13 @@ signoff:
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
+	done
+
+# block benches that no row judges, at every corner
+BLOCK_BENCHES := noise_cdu noise_ota noise_rgm gout
+blocks:
+	@for bench in $(BLOCK_BENCHES); do \
+	  for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/rowan_biquad.toml $$bench --corner $$corner | grep "^$$bench " || exit 1; \
+	  done; \
 	done

@@ -1,0 +1,114 @@
+# Rowan-Biquad
+
+Rowan-Biquad is a hard analog macro for a wearable ECG chip: a current-mode
+band-pass filter for the QRS band, centred at 75 Hz with Q = 0.94 and 0 dB
+at f0. It runs from the chip's 1.0 to 1.2 V logic supply over 0 to 70 C and
+draws about 100 nW on SKY130. The filter is one current differencing
+transconductance amplifier (CDTA) and two resistor-emulating transconductors
+(RGM) closing a two-integrator loop, and a 5-bit trim mirror sets f0 from a
+5 nA PTAT reference. Every signal-path PMOS is a dynamic-threshold device
+(pfet_01v8 with its well tied to its gate), which lets the pairs work in weak
+inversion at this supply.
+
+```
+ iin ─► p ┌─────┐ z ┌─────┐ x           ┌───────┐
+          │ CDU ├─┬─┤ OTA ├───┬─────────┤ RGM b ├─► n
+  n ─────►└─────┘ │ └─────┘   │         └───────┘
+                  C1  RGM a   C2
+                  │   (resistor on z, copy ─► bp)
+                 VSS
+ iref ─► trim (b4..b0) ─► ib_ota, ib_ra, ib_rb, ib_cdu
+```
+
+I_BP/I_in = (s B)/(s^2 + s B + w0^2), with w0^2 = 1.25 gm gmR_b/(C1 C2) and
+B = gmR_a/C1. The CDU scales its output by 1.25 to make up the conductance
+of the DTMOS wells on z and x (see the design notes). C1 = 160 pF and
+C2 = 80 pF are MIM unit arrays.
+
+## Results
+
+Figures from `signoff run signoff/rowan_biquad.toml` on the schematic
+(the whole run of 2026-12-24 on commit 193012e, 60 s on 8 cores). Each row is judged at the corners shown; tt is 1.1 V and 27 C,
+ss_cold is 1.0 V and 0 C, ff_hot is 1.2 V and 70 C. "Trimmed" means that the
+bench finds the code nearest 75 Hz at 27 C and 1.1 V on its own netlist,
+corner and mismatch sample.
+
+| Row | Figure (tt / ss_cold / ff_hot) | Limit | Status |
+|---|---|---|---|
+| function_tt: gain at 75 Hz from power-up, trimmed (transient) | +0.02 dB (tt only) | +-1 dB | met |
+| function_corners: the same at every corner | +0.02 / +0.57 / -3.15 dB | +-1 dB | missed at ff_hot, pending |
+| trim_reach: best code, f0 error at 27 C, 1.1 V | 0.59 / 0.22 / 0.62 % | 3% | met |
+| trim_select: procedure on the model | not built | 3% | pending |
+| f0_drift: after trim, 0-70 C, 1.0-1.2 V (worst) | 8.4 / 8.3 / 8.7 % | 12% | met |
+| q_mismatch: Q, 30 samples a corner | 0.89-0.97 / 0.93-1.02 / 0.75-0.80 | 0.75-1.15 | 1 of 90 under, pending |
+| gain_mismatch: gain at f0, 30 samples a corner | -0.49..+0.50 / +0.07..+1.17 / -3.48..-2.70 dB | +-1 dB | 35 of 90 outside, pending |
+| supply_tone: output at 75 Hz for 10 mV on VDD | 33.6 / 43.4 / 22.5 pA | 50 pA | met |
+| noise: input-referred, 0.5-150 Hz | 6.9 / 8.2 / 5.7 pA | 10 pA | met |
+| noise_stretch | 6.9 / 8.2 / 5.7 pA | 5 pA | missed (stretch, gates nothing) |
+| thd: 2 nA peak at 75 Hz | 1.38 / 0.86 / 0.96 % | 2% | met |
+| power: 1.1 V, 27 C, code 16 | 99.5 / 98.4 / 100.7 nW | 200 nW | met |
+| stability: loop phase margin, trimmed | 59.9 / 55.5 / 82.7 deg | 45 deg | met |
+| startup: supply ramp to settled | 30.2 / 36.7 / 19.4 ms | 50 ms | met |
+| model_f0 | not built | 3% | pending |
+| trim_logic_bench, _setup, _hold, _route | not built | | pending |
+| dtmos_leak (own row): 70 C | 134 / 156 / 119 % | 2% | missed, pending |
+| trim_mismatch (own row): selected code's f0 error, 30 samples | 0.88 / 1.06 / 0.92 % (worst) | 3% | met |
+| output_conductance (own row): g_z + g_x over gmR | 16.8 / 10.9 / 41.2 % | 3% | missed, pending |
+| gm_slope_ota (own row): least d ln gm/d ln I | 1.003 / 0.994 / 1.033 | at least 0.95 | met |
+| gm_slope_rgm (own row) | 0.989 / 0.983 / 1.011 | at least 0.95 | met |
+
+Rows that are not met, and parts not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+Block figures that no row judges come from `make blocks` (each bench through
+`signoff sim` on the schematic, 2026-12-24, commit 193012e). Noise is the
+output current density of the block alone, biased as at code 13.
+
+| Block figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CDU output noise at 1 Hz / 10 Hz (fA/rtHz) | 595 / 239 | 613 / 239 | 515 / 217 |
+| OTA output noise at 1 Hz / 10 Hz (fA/rtHz) | 85 / 55 | 86 / 55 | 80 / 54 |
+| RGM output noise at 1 Hz / 10 Hz (fA/rtHz) | 127 / 68 | 126 / 64 | 123 / 72 |
+| g_z / g_x (nS) | 7.26 / 3.65 | 5.40 / 2.20 | 13.87 / 9.04 |
+| RGM a's gm (nS) | 64.9 | 69.8 | 55.6 |
+
+## Ports
+
+| pin | function |
+|---|---|
+| VDD, VSS | 1.0 to 1.2 V supply |
+| iin | input current; the pin sits at vref (about 0.3 V) |
+| bp | band-pass output, sources I_OB + i_BP into a current-mirror input |
+| iref | 5 nA PTAT reference current into the macro |
+| b0..b4 | trim code, CMOS levels (1 = VDD); code 13 is nominal |
+
+## Running it
+
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Python 3 and the
+`signoff` command on the PATH. `signoff` is the project's sign-off tool: only
+a last line of `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means that every
+failure is on the pending list.
+
+On a fresh machine (as root) the main job is
+
+    make run
+
+which installs what it needs, types out the generated cells, runs the
+trimmed filter at the typical corner, prints f0, Q, gain and power, and
+writes `doc/response.png`. The tests are
+
+    make test
+
+the sign-off of every configuration is `make signoff`, and `make blocks`
+prints the block figures at the three corners. CI (`.ci/run`) runs
+`make test`, `make signoff` and `make blocks`, then prints `signoff/pending`.
+
+## Files
+
+| path | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `trim.spice` and `caps.spice` are generated by `scripts/gen_cells.py` |
+| `benches/` | ngspice benches; `trim_search.sp`, `trim_code.sp`, `peak.sp` and `tone.sp` are sourced by the others |
+| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `tests/` | known-answer tests of the measurement scripts, planted faults |
+| `doc/` | design review table, design notes, response plot |
