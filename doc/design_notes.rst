@@ -82,3 +82,34 @@ Two ngspice traps made the first func run measure the wrong code. A ``>`` or
 ``@vb$pin[pwl]`` is silently ignored, because ``$pin[...]`` reads as an index
 of the variable, so the transient ran at code 0. The benches now use ``gt``,
 ``lt`` and ``ge``, and ``alter vb$pin pwl = [...]``.
+
+Longer pair devices doubled the well conductance
+------------------------------------------------
+
+To cut mismatch, the pair devices were first made twice as long and twice as
+wide (L = 1 um). The ``gout`` bench then read g_z + g_x at 49% of gmR instead
+of 25%, because the longer devices need a higher V_SG for the same current,
+and the well current grows exponentially with V_SG. The pairs went back to
+L = 0.5 um and were made four times as wide instead, with four fingers around
+two shared source strips. That raised the gate area four times and lowered
+g_z + g_x to 17% at tt, so the CDU gain was brought down from 1.36 to 1.25
+to keep 0 dB at f0.
+
+Trim legs out of saturation at ss_cold
+--------------------------------------
+
+At ss_cold the plain PMOS bias diodes (W/L = 2) took 0.87 V, which left the
+trim legs 0.13 V, so the legs and with them every bias current followed VDD.
+The supply tone then read 51.5 pA at ss_cold against 50 pA. A first attempt
+with shorter bias devices (W/L = 8, L = 8 um) raised the tone at tt to 33 pA
+and was dropped. The bias devices are now W/L = 4 at L = 16 um, which gives
+43 pA at ss_cold and 34 pA at tt (``psrr`` bench, schematic).
+
+A planted fault that stops the bench
+------------------------------------
+
+The first planted fault ties the OTA's input wells to their source. The
+filter then has no peak between 20 and 300 Hz, so the trim search stops with
+an error. signoff counts a run that gives no value as no catch, so that fault
+stays as a listed miss, and a second fault (the CDU's p-path copy drawn at
+the size of its diode) moves the gain by -1.8 dB and is caught.
