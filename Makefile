@@ -9,10 +9,12 @@ setup:
 	apt-get install -y -qq make patch rsync >/dev/null
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 
-# trim and caps are typed out by their generator; the check fails on a stale copy
+# generated netlists and patches; the check fails on a stale copy
 cells:
 	$(PYTHON) scripts/gen_cells.py
-	git diff --exit-code -- cells/trim.spice cells/caps.spice
+	$(PYTHON) scripts/make_fault_patches.py
+	$(PYTHON) scripts/sync_dtmos_bench.py
+	git diff --exit-code -- cells/trim.spice cells/caps.spice tests/faults benches/dtmos.sp
 
 run: setup cells
 	$(PYTHON) scripts/response.py

@@ -46,23 +46,23 @@ xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd
 * The well starts at VDD, so the copies carry nothing during the trim search.
 vcdu_g cdu_g 0 dc {vdd}
 vpa_d pa_d 0 0
-xpa pa_d cdu_g VDD cdu_g sky130_fd_pr__pfet_01v8 w=128 l=1 nf=2 as=18.56 ad=37.12 ps=128.58 pd=257.16
-xpa_q pa_c cdu_g VDD sky130_fd_pr__pnp_05v5_W0p68L0p68 m={18.56/0.4624} mult={18.56/0.4624}
+xpa pa_d cdu_g VDD cdu_g sky130_fd_pr__pfet_01v8 w=256 l=0.5 nf=2 as=37.12 ad=74.24 ps=256.58 pd=513.16
+xpa_q pa_c cdu_g VDD sky130_fd_pr__pnp_05v5_W0p68L0p68 m={37.12/0.4624} mult={37.12/0.4624}
 vpa_c pa_c 0 0
 vpz_d pz_d 0 0
-xpz pz_d cdu_g VDD cdu_g sky130_fd_pr__pfet_01v8 w=160 l=1 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
-xpz_q pz_c cdu_g VDD sky130_fd_pr__pnp_05v5_W0p68L0p68 m={23.2/0.4624} mult={23.2/0.4624}
+xpz pz_d cdu_g VDD cdu_g sky130_fd_pr__pfet_01v8 w=304.6 l=0.5 nf=2 as=44.167 ad=88.334 ps=305.18 pd=610.36
+xpz_q pz_c cdu_g VDD sky130_fd_pr__pnp_05v5_W0p68L0p68 m={44.167/0.4624} mult={44.167/0.4624}
 vpz_c pz_c 0 0
 
 * OTA input side, well on z, source s1
 vota1_g ota1_g 0 0
 vota1_s ota1_s 0 0
 vo1m_d o1m_d 0 0
-xo1m o1m_d ota1_g ota1_s ota1_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=4 as=46.4 ad=69.6 ps=321.16 pd=641.74
+xo1m o1m_d ota1_g ota1_s ota1_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
 xo1m_q o1m_c ota1_g ota1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
 vo1m_c o1m_c 0 0
 vo1q_d o1q_d 0 0
-xo1q o1q_d ota1_g ota1_s ota1_g sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 as=11.6 ad=17.4 ps=81.16 pd=161.74
+xo1q o1q_d ota1_g ota1_s ota1_g sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 as=11.6 ad=23.2 ps=80.58 pd=161.16
 xo1q_q o1q_c ota1_g ota1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={11.6/0.4624} mult={11.6/0.4624}
 vo1q_c o1q_c 0 0
 
@@ -70,11 +70,11 @@ vo1q_c o1q_c 0 0
 vota2_g ota2_g 0 0
 vota2_s ota2_s 0 0
 vo2m_d o2m_d 0 0
-xo2m o2m_d ota2_g ota2_s ota2_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=4 as=46.4 ad=69.6 ps=321.16 pd=641.74
+xo2m o2m_d ota2_g ota2_s ota2_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
 xo2m_q o2m_c ota2_g ota2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
 vo2m_c o2m_c 0 0
 vo2q_d o2q_d 0 0
-xo2q o2q_d ota2_g ota2_s ota2_g sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 as=11.6 ad=17.4 ps=81.16 pd=161.74
+xo2q o2q_d ota2_g ota2_s ota2_g sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 as=11.6 ad=23.2 ps=80.58 pd=161.16
 xo2q_q o2q_c ota2_g ota2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={11.6/0.4624} mult={11.6/0.4624}
 vo2q_c o2q_c 0 0
 
@@ -82,11 +82,11 @@ vo2q_c o2q_c 0 0
 vra1_g ra1_g 0 0
 vra1_s ra1_s 0 0
 va1m_d a1m_d 0 0
-xa1m a1m_d ra1_g ra1_s ra1_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=4 as=23.2 ad=34.8 ps=161.16 pd=321.74
+xa1m a1m_d ra1_g ra1_s ra1_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
 xa1m_q a1m_c ra1_g ra1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={23.2/0.4624} mult={23.2/0.4624}
 va1m_c a1m_c 0 0
 va1c_d a1c_d 0 0
-xa1c a1c_d ra1_g ra1_s ra1_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=4 as=46.4 ad=69.6 ps=321.16 pd=641.74
+xa1c a1c_d ra1_g ra1_s ra1_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
 xa1c_q a1c_c ra1_g ra1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
 va1c_c a1c_c 0 0
 
@@ -94,11 +94,11 @@ va1c_c a1c_c 0 0
 vra2_g ra2_g 0 0
 vra2_s ra2_s 0 0
 va2m_d a2m_d 0 0
-xa2m a2m_d ra2_g ra2_s ra2_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=4 as=23.2 ad=34.8 ps=161.16 pd=321.74
+xa2m a2m_d ra2_g ra2_s ra2_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
 xa2m_q a2m_c ra2_g ra2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={23.2/0.4624} mult={23.2/0.4624}
 va2m_c a2m_c 0 0
 va2c_d a2c_d 0 0
-xa2c a2c_d ra2_g ra2_s ra2_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=4 as=46.4 ad=69.6 ps=321.16 pd=641.74
+xa2c a2c_d ra2_g ra2_s ra2_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
 xa2c_q a2c_c ra2_g ra2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
 va2c_c a2c_c 0 0
 
@@ -106,11 +106,11 @@ va2c_c a2c_c 0 0
 vrb1_g rb1_g 0 0
 vrb1_s rb1_s 0 0
 vb1m_d b1m_d 0 0
-xb1m b1m_d rb1_g rb1_s rb1_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=4 as=23.2 ad=34.8 ps=161.16 pd=321.74
+xb1m b1m_d rb1_g rb1_s rb1_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
 xb1m_q b1m_c rb1_g rb1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={23.2/0.4624} mult={23.2/0.4624}
 vb1m_c b1m_c 0 0
 vb1c_d b1c_d 0 0
-xb1c b1c_d rb1_g rb1_s rb1_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=4 as=46.4 ad=69.6 ps=321.16 pd=641.74
+xb1c b1c_d rb1_g rb1_s rb1_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
 xb1c_q b1c_c rb1_g rb1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
 vb1c_c b1c_c 0 0
 
@@ -118,11 +118,11 @@ vb1c_c b1c_c 0 0
 vrb2_g rb2_g 0 0
 vrb2_s rb2_s 0 0
 vb2m_d b2m_d 0 0
-xb2m b2m_d rb2_g rb2_s rb2_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=4 as=23.2 ad=34.8 ps=161.16 pd=321.74
+xb2m b2m_d rb2_g rb2_s rb2_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
 xb2m_q b2m_c rb2_g rb2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={23.2/0.4624} mult={23.2/0.4624}
 vb2m_c b2m_c 0 0
 vb2c_d b2c_d 0 0
-xb2c b2c_d rb2_g rb2_s rb2_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=4 as=46.4 ad=69.6 ps=321.16 pd=641.74
+xb2c b2c_d rb2_g rb2_s rb2_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
 xb2c_q b2c_c rb2_g rb2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
 vb2c_c b2c_c 0 0
 

@@ -15,12 +15,12 @@ xota VDD 0 zo vref xpo xno ibo ota
 vzo zo 0 dc 0.3 ac 1
 vxpo xpo 0 dc 0.3
 vxno xno 0 dc 0.3
-ibo ibo 0 dc 0.975n
+ibo ibo 0 dc 1.075n
 
 .control
 * the trim's currents at code 13, pulled out of each ib pin
 let rgm_i13 = 3.33n
-let ota_i13 = 0.975n
+let ota_i13 = 1.075n
 compose codes values 0 4 8 13 18 22 26 31
 let points = length(codes)
 let rgm_bias = rgm_i13*(52 + codes)/65

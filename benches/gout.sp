@@ -17,14 +17,14 @@ vzc zc vr dc 0 ac 1
 
 * ota, z driven with xp held
 xotaz VDD 0 zo vr xpo xno ibo ota
-ibo ibo 0 dc 0.975n
+ibo ibo 0 dc 1.075n
 vzo zo vr dc 0 ac 1
 vxpo xpo vr dc 0
 vxno xno vr dc 0
 
 * ota, xp driven with z held
 xotax VDD 0 zx vr xpx xnx ibx ota
-ibx ibx 0 dc 0.975n
+ibx ibx 0 dc 1.075n
 vzx zx vr dc 0
 vxpx xpx vr dc 0 ac 1
 vxnx xnx vr dc 0

@@ -1,8 +1,8 @@
 * noise_ota: output noise current of the OTA at xp
 vvdd VDD 0 dc {vdd}
 
-* bias at code 13, 5 nA x unit/4 x (52 + code)/65 for a trim unit of 0.78 um
-iib ib 0 dc {5n*0.78/4}
+* bias at code 13, 5 nA x unit/4 x (52 + code)/65 for a trim unit of 0.86 um
+iib ib 0 dc {5n*0.86/4}
 
 * vref level from a copy of the CDU's vref diode at two units of ib_cdu
 irep 0 rep dc {2*5n*2.664/4}

@@ -12,14 +12,14 @@ xt2a s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58
 xt2b s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
 
 * input side, one well on net z
-xm1m d1 z s1 z sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=4 as=46.4 ad=69.6 ps=321.16 pd=641.74
-xm1q xn z s1 z sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 as=11.6 ad=17.4 ps=81.16 pd=161.74
+xm1m d1 z s1 z sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
+xm1q xn z s1 z sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 as=11.6 ad=23.2 ps=80.58 pd=161.16
 * degeneration half; both ends are strips shared with the pair
 xmda s1 z s2 z sky130_fd_pr__pfet_01v8 w=134.4 l=0.5 as=19.488 ad=19.488 ps=134.69 pd=134.69
 
 * reference side, one well on net vref
-xm2m xp vref s2 vref sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=4 as=46.4 ad=69.6 ps=321.16 pd=641.74
-xm2q d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 as=11.6 ad=17.4 ps=81.16 pd=161.74
+xm2m xp vref s2 vref sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
+xm2q d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 as=11.6 ad=23.2 ps=80.58 pd=161.16
 xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=134.4 l=0.5 as=19.488 ad=19.488 ps=134.69 pd=134.69
 
 * loads; L = 8 um keeps g_x small

@@ -18,14 +18,14 @@ xt2b s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58
 xt2c s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
 
 * input side, one well on net in
-xm1m on in s1 in sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=4 as=23.2 ad=34.8 ps=161.16 pd=321.74
-xm1c VSS in s1 in sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=4 as=46.4 ad=69.6 ps=321.16 pd=641.74
+xm1m on in s1 in sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
+xm1c VSS in s1 in sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
 * degeneration half; both ends are strips shared with the pair
 xmda s1 in s2 in sky130_fd_pr__pfet_01v8 w=160 l=0.5 as=23.2 ad=23.2 ps=160.29 pd=160.29
 
 * reference side, one well on net vref
-xm2m d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=4 as=23.2 ad=34.8 ps=161.16 pd=321.74
-xm2c op vref s2 vref sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=4 as=46.4 ad=69.6 ps=321.16 pd=641.74
+xm2m d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
+xm2c op vref s2 vref sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
 xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=160 l=0.5 as=23.2 ad=23.2 ps=160.29 pd=160.29
 
 * core load; L = 8 um keeps g_ds on z small against gmR
