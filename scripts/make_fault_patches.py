@@ -24,6 +24,13 @@ def p_copy_at_diode_size(text):
                    for line in lines)
 
 
+def p_copy_long(text):
+    lines = text.splitlines(keepends=True)
+    copy = next(line for line in lines if line.startswith("xpz z a VDD a "))
+    assert " l=0.5 " in copy, "the CDU's p-path copy is no longer 0.5 um long"
+    return text.replace(copy, copy.replace(" l=0.5 ", " l=1 "))
+
+
 FAULTS = {
     "ota_well_to_source": ("cells/ota.spice", wells_to_source, [
         "Deliberate test bug: the n-wells of the OTA's input devices are tied to their",
@@ -33,6 +40,10 @@ FAULTS = {
         "Deliberate test bug: the CDU's output device on the p path is drawn at the",
         "size of its diode, so the p path copies at 1 while the n path copies at 1.19.",
         "The gain at f0 drops by about 1.5 dB."]),
+    "cdu_p_copy_length": ("cells/cdu.spice", p_copy_long, [
+        "Deliberate test bug: the CDU's output device on the p path is drawn 1 um long",
+        "instead of 0.5 um, so the p path copies at well under its diode's current",
+        "while the n path still copies at 1.19. The gain at f0 drops."]),
 }
 
 
