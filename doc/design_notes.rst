@@ -39,11 +39,10 @@ Gain at f0 of -2.6 dB from the well conductances
 With every ratio at one, the trimmed filter peaked at -2.6 dB. The DTMOS
 wells of the pair devices load z and x (together about 8 nS on z and 3 nS on
 x against gmR = 33 nS), and the CDU's p mirror lost 5% to its own well
-current. The CDU now scales its output by 1.36 (p and n paths alike, so its
-DC balance holds), which brings the typical gain to +0.2 dB. This is a
-first-cut fix. The well conductances grow much faster with temperature than
-gmR, so at ff_hot (70 C) the gain is still -3.5 dB, and function_corners
-stays open until the wells are smaller.
+current. The CDU was made to scale its output by 1.36 (p and n paths alike,
+so its DC balance holds), which brought the typical gain to +0.2 dB. The well
+conductances grow much faster with temperature than gmR, so at ff_hot (70 C)
+the gain stayed at -3.5 dB. The later entries below take the ratio to 1.19.
 
 THD of 2.5% once the CDU gain was raised
 -----------------------------------------
@@ -113,3 +112,20 @@ filter then has no peak between 20 and 300 Hz, so the trim search stops with
 an error. signoff counts a run that gives no value as no catch, so that fault
 stays as a listed miss, and a second fault (the CDU's p-path copy drawn at
 the size of its diode) moves the gain by -1.8 dB and is caught.
+
+Gain at ff_hot lost in the CDU's p mirror
+-----------------------------------------
+
+After the steps above, function_corners still read -3.15 dB at ff_hot. The
+``dtmos`` bench showed the CDU's p mirror as the leakiest device (134% at
+70 C), and at 70 C its well current took a large part of the p-path current
+before it reached z. The mirror went from L = 1 um to 0.5 um at twice the
+width, so it runs at a lower V_SG, and every DTMOS device went back to two
+fingers around one shared source strip, which halves the sidewall that does
+not face a gate. The gains then read +1.22, +1.16 and -0.39 dB (tt, ss_cold,
+ff_hot), so the CDU ratio came down to 1.19 and the OTA bias rose by 10% to
+lift Q at ff_hot. The whole run then met function_corners (+0.78, +0.75 and
+-0.87 dB) and q_mismatch, and dtmos_leak fell from 156% to 59%. The planted
+fault that draws the p-path copy at the diode's size moved the gain by only
+-1.5 dB after this change, so it no longer fails function_tt; it stays as a
+listed miss beside a new fault that does.

@@ -42,9 +42,9 @@ fix taken (or the reason for none) and the test or run that covers it now.
      - Output conductances on z and x add to gmR (-2.3 dB, Q 0.76 at tt)
      - serious
      - lvt legs at L = 8 um. The DTMOS wells turned out to be the larger
-       load, so the CDU scales by 1.36 to make them up at tt (design notes)
+       load, so the CDU scales by 1.19 to make them up (design notes)
      - ``gout`` bench (g_z, g_x), rows function_tt, function_corners,
-       gain_mismatch, q_mismatch. function_corners open at ff_hot
+       gain_mismatch, q_mismatch. gain_mismatch open
    * - Search ends below 75 Hz
      - A sign-only search returns the largest code under 75 Hz
      - serious

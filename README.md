@@ -3,7 +3,7 @@
 Rowan-Biquad is a hard analog macro for a wearable ECG chip: a current-mode
 band-pass filter for the QRS band, centred at 75 Hz with Q = 0.94 and 0 dB
 at f0. It runs from the chip's 1.0 to 1.2 V logic supply over 0 to 70 C and
-draws about 100 nW on SKY130. The filter is one current differencing
+draws about 100 nW on SKY130 (power row below). The filter is one current differencing
 transconductance amplifier (CDTA) and two resistor-emulating transconductors
 (RGM) closing a two-integrator loop, and a 5-bit trim mirror sets f0 from a
 5 nA PTAT reference. Every signal-path PMOS is a dynamic-threshold device
@@ -20,57 +20,57 @@ inversion at this supply.
  iref ─► trim (b4..b0) ─► ib_ota, ib_ra, ib_rb, ib_cdu
 ```
 
-I_BP/I_in = (s B)/(s^2 + s B + w0^2), with w0^2 = 1.25 gm gmR_b/(C1 C2) and
-B = gmR_a/C1. The CDU scales its output by 1.25 to make up the conductance
+I_BP/I_in = (s B)/(s^2 + s B + w0^2), with w0^2 = 1.19 gm gmR_b/(C1 C2) and
+B = gmR_a/C1. The CDU scales its output by 1.19 to make up the conductance
 of the DTMOS wells on z and x (see the design notes). C1 = 160 pF and
 C2 = 80 pF are MIM unit arrays.
 
 ## Results
 
 Figures from `signoff run signoff/rowan_biquad.toml` on the schematic
-(the whole run of 2026-12-24 on commit 193012e, 60 s on 8 cores). Each row is judged at the corners shown; tt is 1.1 V and 27 C,
+(the whole run of 2026-12-24 on commit edd5a28, 74 s on 8 cores). Each row is judged at the corners shown; tt is 1.1 V and 27 C,
 ss_cold is 1.0 V and 0 C, ff_hot is 1.2 V and 70 C. "Trimmed" means that the
 bench finds the code nearest 75 Hz at 27 C and 1.1 V on its own netlist,
 corner and mismatch sample.
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Status |
 |---|---|---|---|
-| function_tt: gain at 75 Hz from power-up, trimmed (transient) | +0.02 dB (tt only) | +-1 dB | met |
-| function_corners: the same at every corner | +0.02 / +0.57 / -3.15 dB | +-1 dB | missed at ff_hot, pending |
-| trim_reach: best code, f0 error at 27 C, 1.1 V | 0.59 / 0.22 / 0.62 % | 3% | met |
+| function_tt: gain at 75 Hz from power-up, trimmed (transient) | +0.78 dB (tt only) | +-1 dB | met |
+| function_corners: the same at every corner | +0.78 / +0.75 / -0.87 dB | +-1 dB | met |
+| trim_reach: best code, f0 error at 27 C, 1.1 V | 0.17 / 0.78 / 0.12 % | 3% | met |
 | trim_select: procedure on the model | not built | 3% | pending |
-| f0_drift: after trim, 0-70 C, 1.0-1.2 V (worst) | 8.4 / 8.3 / 8.7 % | 12% | met |
-| q_mismatch: Q, 30 samples a corner | 0.89-0.97 / 0.93-1.02 / 0.75-0.80 | 0.75-1.15 | 1 of 90 under, pending |
-| gain_mismatch: gain at f0, 30 samples a corner | -0.49..+0.50 / +0.07..+1.17 / -3.48..-2.70 dB | +-1 dB | 35 of 90 outside, pending |
-| supply_tone: output at 75 Hz for 10 mV on VDD | 33.6 / 43.4 / 22.5 pA | 50 pA | met |
-| noise: input-referred, 0.5-150 Hz | 6.9 / 8.2 / 5.7 pA | 10 pA | met |
-| noise_stretch | 6.9 / 8.2 / 5.7 pA | 5 pA | missed (stretch, gates nothing) |
-| thd: 2 nA peak at 75 Hz | 1.38 / 0.86 / 0.96 % | 2% | met |
-| power: 1.1 V, 27 C, code 16 | 99.5 / 98.4 / 100.7 nW | 200 nW | met |
-| stability: loop phase margin, trimmed | 59.9 / 55.5 / 82.7 deg | 45 deg | met |
-| startup: supply ramp to settled | 30.2 / 36.7 / 19.4 ms | 50 ms | met |
+| f0_drift: after trim, 0-70 C, 1.0-1.2 V (worst) | 8.3 / 7.2 / 8.3 % | 12% | met |
+| q_mismatch: Q, 30 samples a corner | 0.94-1.03 / 0.97-1.08 / 0.76-0.85 | 0.75-1.15 | met |
+| gain_mismatch: gain at f0, 30 samples a corner | +0.23..+1.26 / +0.22..+1.35 / -1.30..-0.48 dB | +-1 dB | 25 of 90 outside, pending |
+| supply_tone: output at 75 Hz for 10 mV on VDD | 40.6 / 47.7 / 32.5 pA | 50 pA | met |
+| noise: input-referred, 0.5-150 Hz | 6.9 / 8.9 / 4.8 pA | 10 pA | met |
+| noise_stretch | 6.9 / 8.9 / 4.8 pA | 5 pA | met at ff_hot only (stretch, gates nothing) |
+| thd: 2 nA peak at 75 Hz | 1.24 / 0.95 / 1.96 % | 2% | met |
+| power: 1.1 V, 27 C, code 16 | 101.1 / 99.9 / 102.3 nW | 200 nW | met |
+| stability: loop phase margin, trimmed | 56.3 / 53.0 / 77.7 deg | 45 deg | met |
+| startup: supply ramp to settled | 30.7 / 36.1 / 19.8 ms | 50 ms | met |
 | model_f0 | not built | 3% | pending |
 | trim_logic_bench, _setup, _hold, _route | not built | | pending |
-| dtmos_leak (own row): 70 C | 134 / 156 / 119 % | 2% | missed, pending |
-| trim_mismatch (own row): selected code's f0 error, 30 samples | 0.88 / 1.06 / 0.92 % (worst) | 3% | met |
-| output_conductance (own row): g_z + g_x over gmR | 16.8 / 10.9 / 41.2 % | 3% | missed, pending |
-| gm_slope_ota (own row): least d ln gm/d ln I | 1.003 / 0.994 / 1.033 | at least 0.95 | met |
-| gm_slope_rgm (own row) | 0.989 / 0.983 / 1.011 | at least 0.95 | met |
+| dtmos_leak (own row): 70 C | 46 / 59 / 37 % | 2% | missed, pending |
+| trim_mismatch (own row): selected code's f0 error, 30 samples | 0.85 / 0.81 / 0.88 % (worst) | 3% | met |
+| output_conductance (own row): g_z + g_x over gmR | 16.6 / 11.0 / 38.6 % | 3% | missed, pending |
+| gm_slope_ota (own row): least d ln gm/d ln I | 0.998 / 0.991 / 1.021 | at least 0.95 | met |
+| gm_slope_rgm (own row) | 0.986 / 0.981 / 1.005 | at least 0.95 | met |
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
 
 Block figures that no row judges come from `make blocks` (each bench through
-`signoff sim` on the schematic, 2026-12-24, commit 193012e). Noise is the
+`signoff sim` on the schematic, 2026-12-24, commit edd5a28). Noise is the
 output current density of the block alone, biased as at code 13.
 
 | Block figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CDU output noise at 1 Hz / 10 Hz (fA/rtHz) | 595 / 239 | 613 / 239 | 515 / 217 |
-| OTA output noise at 1 Hz / 10 Hz (fA/rtHz) | 85 / 55 | 86 / 55 | 80 / 54 |
-| RGM output noise at 1 Hz / 10 Hz (fA/rtHz) | 127 / 68 | 126 / 64 | 123 / 72 |
-| g_z / g_x (nS) | 7.26 / 3.65 | 5.40 / 2.20 | 13.87 / 9.04 |
-| RGM a's gm (nS) | 64.9 | 69.8 | 55.6 |
+| CDU output noise at 1 Hz / 10 Hz (fA/rtHz) | 607 / 247 | 595 / 236 | 601 / 256 |
+| OTA output noise at 1 Hz / 10 Hz (fA/rtHz) | 94 / 59 | 94 / 58 | 89 / 58 |
+| RGM output noise at 1 Hz / 10 Hz (fA/rtHz) | 127 / 69 | 126 / 65 | 125 / 73 |
+| g_z / g_x (nS) | 7.63 / 3.26 | 5.70 / 2.00 | 13.87 / 8.08 |
+| RGM a's gm (nS) | 65.5 | 70.1 | 56.9 |
 
 ## Ports
 
