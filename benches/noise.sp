@@ -49,22 +49,15 @@ foreach pin 4 3 2 1 0
   alter vb$pin dc = $&top
 end
 
-* input-referred power over 0.5-150 Hz
-* At 65 points a decade the sweep ends at 149.93 Hz, the last point below
-* 150 Hz, so the last density is held over the rest of the band.
-noise v(nout) iin dec 65 0.5 150
-setplot noise1
-let band = inoise_spectrum^2
-let power = integ(band)
-let last = length(frequency) - 1
-let total = power[last] + band[last]*(150 - frequency[last])
-let in_rms = 1e12*sqrt(total)
+* input-referred noise over 0.5-150 Hz
+source benches/noise_band.sp
+let in_rms = 1e12*$noise_in_rms
 echo "trim_code = $trim_code"
 echo "in_rms_pa = $&in_rms"
 
 * output densities at 1 and 10 Hz
 noise v(nout) iin dec 1 1 10
-setplot noise3
+setplot previous
 let out_1hz = 1e15*onoise_spectrum[0]
 let out_10hz = 1e15*onoise_spectrum[1]
 

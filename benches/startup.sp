@@ -48,31 +48,13 @@ foreach pin 4 3 2 1 0
 end
 
 tran 20u 150m
-let supply = -i(vvdd)
-let out = i(vsense)
-
-* final values from the last 10 ms
-meas tran supply_final avg supply from=140m to=150m
-meas tran out_final avg out from=140m to=150m
-
-* worse of the two relative errors less the 1% band, settled after its last crossing
-let supply_rel = abs(supply/supply_final - 1) - 0.01
-let out_rel = abs(out/out_final - 1) - 0.01
-let worst = (supply_rel + out_rel + abs(supply_rel - out_rel))/2
-meas tran settle when worst=0 cross=LAST
-let settle_ms = 1e3*settle
-let supply_na = 1e9*supply_final
-let out_na = 1e9*out_final
-
-* a last crossing out of the band would be no settling at all
-let last = length(time) - 1
-if worst[last] gt 0
-  echo "Error: startup: a current is outside its 1% band at the end of the run"
-else
-  echo "trim_code = $trim_code"
-  echo "supply_na = $&supply_na"
-  echo "out_na = $&out_na"
-  echo "settle_ms = $&settle_ms"
-end
+source benches/settle.sp
+let settle_ms = 1e3*$settle_s
+let supply_na = 1e9*$settle_supply
+let out_na = 1e9*$settle_out
+echo "trim_code = $trim_code"
+echo "supply_na = $&supply_na"
+echo "out_na = $&out_na"
+echo "settle_ms = $&settle_ms"
 .endc
 .end

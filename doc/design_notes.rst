@@ -65,11 +65,12 @@ reference diode was doubled to 260 um, so every unit is at least 0.72 um.
 Binary-weighted trim steps are uneven
 -------------------------------------
 
-The trim sweep shows f0 steps of 1.0 Hz at the LSB and up to 2.0 Hz where the
-16 leg switches in. The legs are single devices of 1 to 16 unit widths, and
+The trim sweep shows f0 steps of 0.99 Hz at the LSB and up to 1.78 Hz where
+the 16 leg switches in (``trim_sweep`` at tt in the whole run of commit
+edd5a28, schematic). The legs are single devices of 1 to 16 unit widths, and
 the narrow LSB devices carry less current per micron than the wide ones. The
-steps stay monotonic and below 2.7%, so the nearest code is within 1.4% of
-75 Hz at the typical corner. Legs built of repeated unit devices would remove
+steps stay monotonic and below 2.4%, so the nearest code is within 1.2% of
+75 Hz. Legs built of repeated unit devices would remove
 the error; that change is still open.
 
 Control-language traps in the benches

@@ -73,8 +73,8 @@ def bandpass(f0, q, split):
 def test_peak_known_bandpass(tmp_path, f0, q, split, gain):
     code, log = run(tmp_path, bandpass(f0, q, split))
     assert code == 0, log[-2000:]
-    assert figure(log, "f0") == pytest.approx(f0, rel=2e-3)
-    assert figure(log, "q") == pytest.approx(q, rel=5e-3)
+    assert figure(log, "f0") == pytest.approx(f0, rel=2e-3, abs=0)
+    assert figure(log, "q") == pytest.approx(q, rel=5e-3, abs=0)
     assert figure(log, "gain") == pytest.approx(gain, abs=0.02)
 
 
@@ -101,7 +101,7 @@ def test_tone_known_harmonics(tmp_path, second, third):
                  f"ih3 0 a dc 0 sin(0 {third} 225 0 0 90)")
     code, log = run(tmp_path, TONE.format(harmonics=harmonics))
     assert code == 0, log[-2000:]
-    assert figure(log, "amp") == pytest.approx(2e-9, rel=2e-3)
+    assert figure(log, "amp") == pytest.approx(2e-9, rel=2e-3, abs=0)
     expected = 100 * math.hypot(second, third) / 2e-9
     assert figure(log, "thd") == pytest.approx(expected, abs=0.005)
 
@@ -119,3 +119,68 @@ def test_tone_fails_on_a_short_window(tmp_path):
     code, log = run(tmp_path, text)
     assert "Error" in log
     assert not re.search(r"^amp = [-+0-9.eE]+", log, re.MULTILINE)
+
+
+# the sense source shorts the resistor, so all of its noise current is read
+NOISE = """* resistor noise read as an output current
+iin 0 a dc 0 ac 1
+r1 a 0 {resistance}
+vsense a 0 0
+hsense nout 0 vsense 1
+.control
+source benches/noise_band.sp
+echo "rms = $noise_in_rms"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("resistance", [1e6, 4e6])
+def test_noise_band_known_resistor(tmp_path, resistance):
+    code, log = run(tmp_path, NOISE.format(resistance=resistance))
+    assert code == 0, log[-2000:]
+    boltzmann = 1.380649e-23
+    expected = math.sqrt(4 * boltzmann * 300.15 / resistance * (150 - 0.5))
+    assert figure(log, "rms") == pytest.approx(expected, rel=5e-3, abs=0)
+
+
+def test_noise_band_fails_without_the_input_source(tmp_path):
+    code, log = run(tmp_path, NOISE.format(resistance=1e6).replace("iin 0 a", "isource 0 a"))
+    assert "Error" in log or code != 0
+    assert not re.search(r"^rms = [-+0-9.eE]+", log, re.MULTILINE)
+
+
+SETTLE = """* supply and output currents that each settle as one exponential
+vvdd vdd 0 pwl(0 0 1u 1)
+rdc vdd 0 1meg
+rsupply vdd c 1meg
+csupply c 0 {supply_cap}
+vdrive d 0 pwl(0 0 1u 1)
+rout d o 1meg
+rfast d e 1meg
+cfast e o {out_cap}
+vsense o 0 0
+.control
+tran 10u {stop}
+source benches/settle.sp
+echo "settle = $settle_s"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("supply_tau, out_tau", [(5e-3, 3e-3), (3e-3, 5e-3)])
+def test_settle_takes_the_later_current(tmp_path, supply_tau, out_tau):
+    text = SETTLE.format(supply_cap=supply_tau / 1e6, out_cap=out_tau / 1e6, stop="60m")
+    code, log = run(tmp_path, text)
+    assert code == 0, log[-2000:]
+    # each current is 1 uA + 1 uA exp(-t/tau): inside 1% after tau ln 100
+    expected = max(supply_tau, out_tau) * math.log(100)
+    assert figure(log, "settle") == pytest.approx(expected, rel=1e-2, abs=0)
+
+
+def test_settle_fails_when_still_moving(tmp_path):
+    text = SETTLE.format(supply_cap=5e-9, out_cap=3e-9, stop="15m")
+    code, log = run(tmp_path, text)
+    assert "Error" in log
+    assert not re.search(r"^settle = [-+0-9.eE]+", log, re.MULTILINE)
