@@ -8,36 +8,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
 
 # parallel RLC driven by iin; the current in R is an exact band-pass
-BANDPASS = """* ideal band-pass, f0 {f0} Hz, Q {q}
-iin 0 a dc 0 ac 1
-c1 a 0 1u
-l1 a 0 {inductance}
-vsense a r 0
-r1 r 0 {r_sense}
-{shunt}
-.control
-source benches/peak.sp
-echo "f0 = $peak_f0"
-echo "q = $peak_q"
-echo "gain = $peak_gain_db"
-.endc
-.end
-"""
+BANDPASS = (CASES / "bandpass.sp.in").read_text()
 
-TONE = """* known tone and harmonics
-isig 0 a dc 3n sin(0 2n 75 0 0 0)
-{harmonics}
-vsense a 0 0
-.control
-tran 16.6667u 320m 213.333m 16.6667u
-source benches/tone.sp
-echo "amp = $tone_amp"
-echo "thd = $tone_thd_pct"
-.endc
-.end
-"""
+TONE = (CASES / "tone.sp.in").read_text()
 
 
 def run(tmp_path, text):
@@ -122,17 +98,7 @@ def test_tone_fails_on_a_short_window(tmp_path):
 
 
 # the sense source shorts the resistor, so all of its noise current is read
-NOISE = """* resistor noise read as an output current
-iin 0 a dc 0 ac 1
-r1 a 0 {resistance}
-vsense a 0 0
-hsense nout 0 vsense 1
-.control
-source benches/noise_band.sp
-echo "rms = $noise_in_rms"
-.endc
-.end
-"""
+NOISE = (CASES / "resistor_noise.sp.in").read_text()
 
 
 @pytest.mark.parametrize("resistance", [1e6, 4e6])
@@ -150,23 +116,7 @@ def test_noise_band_fails_without_the_input_source(tmp_path):
     assert not re.search(r"^rms = [-+0-9.eE]+", log, re.MULTILINE)
 
 
-SETTLE = """* supply and output currents that each settle as one exponential
-vvdd vdd 0 pwl(0 0 1u 1)
-rdc vdd 0 1meg
-rsupply vdd c 1meg
-csupply c 0 {supply_cap}
-vdrive d 0 pwl(0 0 1u 1)
-rout d o 1meg
-rfast d e 1meg
-cfast e o {out_cap}
-vsense o 0 0
-.control
-tran 10u {stop}
-source benches/settle.sp
-echo "settle = $settle_s"
-.endc
-.end
-"""
+SETTLE = (CASES / "settle.sp.in").read_text()
 
 
 @pytest.mark.parametrize("supply_tau, out_tau", [(5e-3, 3e-3), (3e-3, 5e-3)])
@@ -184,3 +134,30 @@ def test_settle_fails_when_still_moving(tmp_path):
     code, log = run(tmp_path, text)
     assert "Error" in log
     assert not re.search(r"^settle = [-+0-9.eE]+", log, re.MULTILINE)
+
+
+LOOP = (CASES / "two_pole_loop.sp.in").read_text()
+
+
+def stab_measurement():
+    text = (ROOT / "benches/stab.sp").read_text()
+    start = text.index("* voltage injection")
+    end = text.index(".endc", start)
+    return text[start:end]
+
+
+@pytest.mark.parametrize("gain, first_pole, second_pole", [(100.0, 10.0, 1000.0), (30.0, 20.0, 200.0)])
+def test_stab_known_two_pole_loop(tmp_path, gain, first_pole, second_pole):
+    # T = gain/((1 + s/p1)(1 + s/p2)); the first stage sets the DC gain
+    first = gain / (1e6 * 1e-6 * 1e6 * 1e-6 * 1e6)
+    text = LOOP.format(first=first, first_cap=1 / (2 * math.pi * 1e6 * first_pole),
+                       second_cap=1 / (2 * math.pi * 1e6 * second_pole), measure=stab_measurement())
+    code, log = run(tmp_path, text)
+    assert code == 0, log[-2000:]
+    low, high = 1.0, 1e6
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        magnitude = gain / math.hypot(1, middle / first_pole) / math.hypot(1, middle / second_pole)
+        low, high = (middle, high) if magnitude > 1 else (low, middle)
+    margin = 180 - math.degrees(math.atan(low / first_pole) + math.atan(low / second_pole))
+    assert figure(log, "pm_deg") == pytest.approx(margin, abs=0.5)
