@@ -8,19 +8,19 @@ xrgm VDD 0 inr vref opr onr ibr rgm
 vinr inr 0 dc 0.3 ac 1
 vopr opr 0 dc 0.3
 vonr onr 0 dc 0.3
-ibr ibr 0 dc 3.33n
+ibr ibr 0 dc {5n*2.5/4}
 
 * ota, z driven, both outputs held at vref potential
 xota VDD 0 zo vref xpo xno ibo ota
 vzo zo 0 dc 0.3 ac 1
 vxpo xpo 0 dc 0.3
 vxno xno 0 dc 0.3
-ibo ibo 0 dc 1.075n
+ibo ibo 0 dc {5n*0.81/4}
 
 .control
 * the trim's currents at code 13, pulled out of each ib pin
-let rgm_i13 = 3.33n
-let ota_i13 = 1.075n
+let rgm_i13 = 5n*2.5/4
+let ota_i13 = 5n*0.81/4
 compose codes values 0 4 8 13 18 22 26 31
 let points = length(codes)
 let rgm_bias = rgm_i13*(52 + codes)/65

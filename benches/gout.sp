@@ -4,10 +4,10 @@ vvdd VDD 0 dc {vdd}
 
 * cdu with the input shunt on p and RGM b's DC into n
 xcdu VDD 0 p n zc vref ibc cdu
-ibc ibc 0 dc 3.33n
+ibc ibc 0 dc {5n*2.5/4}
 rsh p 0 1g
 csh p 0 5p
-inb 0 n dc 6.66n
+inb 0 n dc {2*5n*2.5/4}
 
 * The other blocks and every driven node sit at the CDU's own vref through
 * this follower, so that each device works at the potential it has in the
@@ -17,27 +17,27 @@ vzc zc vr dc 0 ac 1
 
 * ota, z driven with xp held
 xotaz VDD 0 zo vr xpo xno ibo ota
-ibo ibo 0 dc 1.075n
+ibo ibo 0 dc {5n*0.81/4}
 vzo zo vr dc 0 ac 1
 vxpo xpo vr dc 0
 vxno xno vr dc 0
 
 * ota, xp driven with z held
 xotax VDD 0 zx vr xpx xnx ibx ota
-ibx ibx 0 dc 1.075n
+ibx ibx 0 dc {5n*0.81/4}
 vzx zx vr dc 0
 vxpx xpx vr dc 0 ac 1
 vxnx xnx vr dc 0
 
 * rgm wired as RGM a, in = on
 xrgma VDD 0 ra vr opa ra iba rgm
-iba iba 0 dc 3.33n
+iba iba 0 dc {5n*2.5/4}
 vra ra vr dc 0 ac 1
 vopa opa vr dc 0
 
 * rgm with in driven and both outputs held: gmR and the input well
 xrgmt VDD 0 rt vr opt ont ibt rgm
-ibt ibt 0 dc 3.33n
+ibt ibt 0 dc {5n*2.5/4}
 vrt rt vr dc 0 ac 1
 vopt opt vr dc 0
 vont ont vr dc 0

@@ -1,11 +1,11 @@
 * noise_rgm: output noise current of the RGM at op
 vvdd VDD 0 dc {vdd}
 
-* bias at code 13, 5 nA x unit/4 x (52 + code)/65 for a trim unit of 2.664 um
-iib ib 0 dc {5n*2.664/4}
+* bias at code 13, 5 nA x unit/4 x (52 + code)/65 for a trim unit of 2.5 um
+iib ib 0 dc {5n*2.5/4}
 
 * vref level from a copy of the CDU's vref diode at two units of ib_cdu
-irep 0 rep dc {2*5n*2.664/4}
+irep 0 rep dc {2*5n*2.5/4}
 xrep rep rep 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * in, vref, op and on sit on quiet sources at that level, and vop senses op

@@ -7,7 +7,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 # output name -> unit width in um; the reference diode is 260 um for 5 nA,
 # so an output carries 5 nA x unit/4 x (52 + code)/65
-TRIM_OUTPUTS = {"ota": 0.86, "ra": 2.664, "rb": 2.664, "cdu": 2.664}
+TRIM_OUTPUTS = {"ota": 0.81, "ra": 2.5, "rb": 2.5, "cdu": 2.5}
 REF_WIDTH = 260
 BASE_UNITS = 52
 LEG_L = 8
