@@ -65,9 +65,9 @@ reference diode was doubled to 260 um, so every unit is at least 0.72 um.
 Binary-weighted trim steps are uneven
 -------------------------------------
 
-The trim sweep shows f0 steps of 0.99 Hz at the LSB and up to 1.78 Hz where
+The trim sweep shows f0 steps of 0.94 Hz at the LSB and up to 1.71 Hz where
 the 16 leg switches in (``trim_sweep`` at tt in the whole run of commit
-edd5a28, schematic). The legs are single devices of 1 to 16 unit widths, and
+25ac5a6, schematic). The legs are single devices of 1 to 16 unit widths, and
 the narrow LSB devices carry less current per micron than the wide ones. The
 steps stay monotonic and below 2.4%, so the nearest code is within 1.2% of
 75 Hz. Legs built of repeated unit devices would remove
@@ -130,3 +130,13 @@ lift Q at ff_hot. The whole run then met function_corners (+0.78, +0.75 and
 fault that draws the p-path copy at the diode's size moved the gain by only
 -1.5 dB after this change, so it no longer fails function_tt; it stays as a
 listed miss beside a new fault that does.
+
+Trim codes crowded at the bottom at ff_hot
+------------------------------------------
+
+With the OTA bias raised, the mismatch run selected codes 2 to 5 at ff_hot
+(10 to 13 at tt, 18 to 22 at ss_cold), which left almost no room for a fast
+die with low MIM capacitance. Every trimmed unit was scaled down by 6%, so
+the codes moved up by about four. The whole run of commit 25ac5a6 selected 5
+to 8 at ff_hot, 14 to 17 at tt and 23 to 27 at ss_cold, and the worst
+selected f0 error over the 90 samples was 1.08%.

@@ -71,7 +71,10 @@ fix taken (or the reason for none) and the test or run that covers it now.
    * - Mismatch run never checks f0
      - Bias-mirror mismatch can push a fast die past code 0
      - serious
-     - ``mc`` prints each sample's trimmed f0 error at 27 C and 1.1 V
+     - ``mc`` prints each sample's trimmed f0 error at 27 C and 1.1 V.
+       The mismatch run covers the trim and bias mirrors too, and the trim
+       units were scaled so that the selected codes keep four or more codes
+       of room at both ends (design notes)
      - row trim_mismatch (30 samples, three corners)
    * - N0 = 46 too small
      - LSB over 2.2% and range short of +-25%

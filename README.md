@@ -28,49 +28,49 @@ C2 = 80 pF are MIM unit arrays.
 ## Results
 
 Figures from `signoff run signoff/rowan_biquad.toml` on the schematic
-(the whole run of 2026-12-24 on commit edd5a28, 74 s on 8 cores). Each row is judged at the corners shown; tt is 1.1 V and 27 C,
+(the whole run of 2026-12-24 on commit 25ac5a6, 68 s on 8 cores). The selected codes ran from 14 to 17 at tt, 23 to 27 at ss_cold and 5 to 8 at ff_hot over the mismatch samples. Each row is judged at the corners shown; tt is 1.1 V and 27 C,
 ss_cold is 1.0 V and 0 C, ff_hot is 1.2 V and 70 C. "Trimmed" means that the
 bench finds the code nearest 75 Hz at 27 C and 1.1 V on its own netlist,
 corner and mismatch sample.
 
 | Row | Figure (tt / ss_cold / ff_hot) | Limit | Status |
 |---|---|---|---|
-| function_tt: gain at 75 Hz from power-up, trimmed (transient) | +0.78 dB (tt only) | +-1 dB | met |
-| function_corners: the same at every corner | +0.78 / +0.75 / -0.87 dB | +-1 dB | met |
-| trim_reach: best code, f0 error at 27 C, 1.1 V | 0.17 / 0.78 / 0.12 % | 3% | met |
+| function_tt: gain at 75 Hz from power-up, trimmed (transient) | +0.77 dB (tt only) | +-1 dB | met |
+| function_corners: the same at every corner | +0.77 / +0.73 / -0.87 dB | +-1 dB | met |
+| trim_reach: best code, f0 error at 27 C, 1.1 V | 0.56 / 0.15 / 0.47 % | 3% | met |
 | trim_select: procedure on the model | not built | 3% | pending |
-| f0_drift: after trim, 0-70 C, 1.0-1.2 V (worst) | 8.3 / 7.2 / 8.3 % | 12% | met |
-| q_mismatch: Q, 30 samples a corner | 0.94-1.03 / 0.97-1.08 / 0.76-0.85 | 0.75-1.15 | met |
-| gain_mismatch: gain at f0, 30 samples a corner | +0.23..+1.26 / +0.22..+1.35 / -1.30..-0.48 dB | +-1 dB | 25 of 90 outside, pending |
-| supply_tone: output at 75 Hz for 10 mV on VDD | 40.6 / 47.7 / 32.5 pA | 50 pA | met |
-| noise: input-referred, 0.5-150 Hz | 6.9 / 8.9 / 4.8 pA | 10 pA | met |
-| noise_stretch | 6.9 / 8.9 / 4.8 pA | 5 pA | met at ff_hot only (stretch, gates nothing) |
-| thd: 2 nA peak at 75 Hz | 1.24 / 0.95 / 1.96 % | 2% | met |
-| power: 1.1 V, 27 C, code 16 | 101.1 / 99.9 / 102.3 nW | 200 nW | met |
-| stability: loop phase margin, trimmed | 56.3 / 53.0 / 77.7 deg | 45 deg | met |
-| startup: supply ramp to settled | 30.7 / 36.1 / 19.8 ms | 50 ms | met |
+| f0_drift: after trim, 0-70 C, 1.0-1.2 V (worst) | 8.7 / 7.8 / 7.8 % | 12% | met |
+| q_mismatch: Q, 30 samples a corner | 0.94-1.03 / 0.97-1.07 / 0.76-0.85 | 0.75-1.15 | met |
+| gain_mismatch: gain at f0, 30 samples a corner | +0.22..+1.25 / +0.22..+1.35 / -1.31..-0.49 dB | +-1 dB | 25 of 90 outside, pending |
+| supply_tone: output at 75 Hz for 10 mV on VDD | 40.6 / 47.1 / 32.7 pA | 50 pA | met |
+| noise: input-referred, 0.5-150 Hz | 6.9 / 8.8 / 4.8 pA | 10 pA | met |
+| noise_stretch | 6.9 / 8.8 / 4.8 pA | 5 pA | met at ff_hot only (stretch, gates nothing) |
+| thd: 2 nA peak at 75 Hz | 1.24 / 0.94 / 1.98 % | 2% | met |
+| power: 1.1 V, 27 C, code 16 | 95.3 / 94.2 / 96.5 nW | 200 nW | met |
+| stability: loop phase margin, trimmed | 56.4 / 52.9 / 77.6 deg | 45 deg | met |
+| startup: supply ramp to settled | 30.8 / 36.3 / 19.6 ms | 50 ms | met |
 | model_f0 | not built | 3% | pending |
 | trim_logic_bench, _setup, _hold, _route | not built | | pending |
 | dtmos_leak (own row): 70 C | 46 / 59 / 37 % | 2% | missed, pending |
-| trim_mismatch (own row): selected code's f0 error, 30 samples | 0.85 / 0.81 / 0.88 % (worst) | 3% | met |
-| output_conductance (own row): g_z + g_x over gmR | 16.6 / 11.0 / 38.6 % | 3% | missed, pending |
-| gm_slope_ota (own row): least d ln gm/d ln I | 0.998 / 0.991 / 1.021 | at least 0.95 | met |
-| gm_slope_rgm (own row) | 0.986 / 0.981 / 1.005 | at least 0.95 | met |
+| trim_mismatch (own row): selected code's f0 error, 30 samples | 1.08 / 0.92 / 0.80 % (worst) | 3% | met |
+| output_conductance (own row): g_z + g_x over gmR | 16.8 / 11.1 / 39.3 % | 3% | missed, pending |
+| gm_slope_ota (own row): least d ln gm/d ln I | 0.999 / 0.992 / 1.022 | at least 0.95 | met |
+| gm_slope_rgm (own row) | 0.987 / 0.982 / 1.006 | at least 0.95 | met |
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
 
 Block figures that no row judges come from `make blocks` (each bench through
-`signoff sim` on the schematic, 2026-12-24, commit edd5a28). Noise is the
+`signoff sim` on the schematic, 2026-12-24, commit 25ac5a6). Noise is the
 output current density of the block alone, biased as at code 13.
 
 | Block figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CDU output noise at 1 Hz / 10 Hz (fA/rtHz) | 607 / 247 | 595 / 236 | 601 / 256 |
-| OTA output noise at 1 Hz / 10 Hz (fA/rtHz) | 94 / 59 | 94 / 58 | 89 / 58 |
-| RGM output noise at 1 Hz / 10 Hz (fA/rtHz) | 127 / 69 | 126 / 65 | 125 / 73 |
-| g_z / g_x (nS) | 7.63 / 3.26 | 5.70 / 2.00 | 13.87 / 8.08 |
-| RGM a's gm (nS) | 65.5 | 70.1 | 56.9 |
+| CDU output noise at 1 Hz / 10 Hz (fA/rtHz) | 572 / 237 | 560 / 226 | 567 / 246 |
+| OTA output noise at 1 Hz / 10 Hz (fA/rtHz) | 89 / 57 | 90 / 56 | 85 / 56 |
+| RGM output noise at 1 Hz / 10 Hz (fA/rtHz) | 121 / 66 | 119 / 62 | 118 / 70 |
+| g_z / g_x (nS) | 7.24 / 3.11 | 5.39 / 1.90 | 13.23 / 7.75 |
+| RGM a's gm (nS) | 61.5 | 65.8 | 53.3 |
 
 ## Ports
 
@@ -80,7 +80,7 @@ output current density of the block alone, biased as at code 13.
 | iin | input current; the pin sits at vref (about 0.3 V) |
 | bp | band-pass output, sources I_OB + i_BP into a current-mirror input |
 | iref | 5 nA PTAT reference current into the macro |
-| b0..b4 | trim code, CMOS levels (1 = VDD); code 13 is nominal |
+| b0..b4 | trim code, CMOS levels (1 = VDD); code 13 is the design centre, and the bench search picks 14 to 17 at tt |
 
 ## Running it
 
