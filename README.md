@@ -3,7 +3,7 @@
 Rowan-Biquad is a hard analog macro for a wearable ECG chip: a current-mode
 band-pass filter for the QRS band, centred at 75 Hz with Q = 0.94 and 0 dB
 at f0. It runs from the chip's 1.0 to 1.2 V logic supply over 0 to 70 C and
-draws about 100 nW on SKY130 (power row below). The filter is one current differencing
+draws under 100 nW on SKY130. The filter is one current differencing
 transconductance amplifier (CDTA) and two resistor-emulating transconductors
 (RGM) closing a two-integrator loop, and a 5-bit trim mirror sets f0 from a
 5 nA PTAT reference. Every signal-path PMOS is a dynamic-threshold device
@@ -27,9 +27,11 @@ C2 = 80 pF are MIM unit arrays.
 
 ## Results
 
-Figures from `signoff run signoff/rowan_biquad.toml` on the schematic
-(the whole run of 2026-12-24 on commit 25ac5a6, 68 s on 8 cores). The selected codes ran from 14 to 17 at tt, 23 to 27 at ss_cold and 5 to 8 at ff_hot over the mismatch samples. Each row is judged at the corners shown; tt is 1.1 V and 27 C,
-ss_cold is 1.0 V and 0 C, ff_hot is 1.2 V and 70 C. "Trimmed" means that the
+Figures from `signoff run signoff/rowan_biquad.toml` on the schematic (the
+whole run of 2026-12-24 on commit 25ac5a6, 68 s on 8 cores). Each row is
+judged at the corners shown; tt is 1.1 V and 27 C, ss_cold is 1.0 V and 0 C,
+ff_hot is 1.2 V and 70 C. Over the mismatch samples the search selected codes
+14 to 17 at tt, 23 to 27 at ss_cold and 5 to 8 at ff_hot. "Trimmed" means that the
 bench finds the code nearest 75 Hz at 27 C and 1.1 V on its own netlist,
 corner and mismatch sample.
 
