@@ -1,0 +1,18 @@
+"""The stability bench's top level is the macro with only the loop probe added."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def netlist(path):
+    return [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+
+
+def test_stab_top_is_the_macro_plus_probe():
+    macro = netlist(ROOT / "cells/rowan_biquad.spice")
+    probed = [line for line in netlist(ROOT / "benches/stab_top.spice")
+              if not line.startswith(("vprobe ", "iprobe "))]
+    probed = [line.replace("rowan_biquad_stab", "rowan_biquad").replace(" vref nb onb ", " vref n onb ")
+              for line in probed]
+    assert probed == macro
