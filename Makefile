@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 setup:
 	apt-get update -qq
-	apt-get install -y -qq make patch rsync >/dev/null
+	apt-get install -y -qq make patch git >/dev/null
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 
 # generated netlists and patches; the check fails on a stale copy

@@ -130,13 +130,9 @@ vb2c_c b2c_c 0 0
 source benches/trim_search.sp
 
 * code on the pins at the corner's supply
-let rest = $trim_code
-foreach pin 4 3 2 1 0
-  let weight = 2^$pin
-  let top = (rest ge weight)*$trim_corner_vdd
-  let rest = rest - (rest ge weight)*weight
-  alter vb$pin dc = $&top
-end
+set code_value = $trim_code
+set code_level = $trim_corner_vdd
+source benches/code_pins.sp
 
 * filter operating point, copied onto the bench devices
 op

@@ -39,13 +39,9 @@ xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd
 source benches/trim_search.sp
 
 * code pins at the corner's supply
-let code = $trim_code
-foreach pin 4 3 2 1 0
-  let weight = 2^$pin
-  let top = (code ge weight)*$trim_corner_vdd
-  let code = code - (code ge weight)*weight
-  alter vb$pin dc = $&top
-end
+set code_value = $trim_code
+set code_level = $trim_corner_vdd
+source benches/code_pins.sp
 
 * The filter loop is the only loop with gain. The local loops are current
 * mirrors, which have no feedback amplifier and need no probe.

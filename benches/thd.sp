@@ -39,13 +39,9 @@ xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd
 source benches/trim_search.sp
 
 * hold the code on the pins through the supply ramp
-let rest = $trim_code
-foreach pin 4 3 2 1 0
-  let weight = 2^$pin
-  let top = (rest ge weight)*$trim_corner_vdd
-  let rest = rest - (rest ge weight)*weight
-  alter vb$pin pwl = [ 0 0 1m $&top ]
-end
+set code_value = $trim_code
+set code_level = $trim_corner_vdd
+source benches/code_pins.sp
 
 * 8 periods after 16 periods of settling, 800 points a period
 let period = 1/75

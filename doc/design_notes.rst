@@ -3,7 +3,11 @@ Design notes
 
 Each entry is a failure met while building the circuit or its benches, with
 its cause and the fix taken. Figures are schematic simulations at the
-typical corner unless an entry says otherwise.
+typical corner unless an entry says otherwise. They come from ``signoff sim``
+of the bench that the entry names (the operating-point and block figures
+from plain ngspice runs of the cells at tt), made on the circuit as it stood
+just before the fix in the commit history, unless the entry names a whole
+run and its commit.
 
 DTMOS source-well current larger than the drain current
 -------------------------------------------------------
