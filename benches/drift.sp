@@ -1,4 +1,4 @@
-* drift: f0 at the row's supply and temperature after one trim at 27 C
+* drift: f0, gain and Q at the row's supply and temperature after one trim at 27 C
 .include ../cells/cdta.spice
 .include ../cells/rowan_biquad.spice
 
@@ -32,17 +32,22 @@ rb4 b4d b4 1k
 xdut VDD 0 iin bp iref b0 b1 b2 b3 b4 rowan_biquad
 
 * load: mirror input, read through a zero-volt source
-vsense bp bpl 0
-xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+vsense bpl bp 0
+xload bpl bpl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 .control
 source benches/trim_search.sp
 
-set trim_try = $trim_code
-source benches/trim_code.sp
-let error = 100*abs($trim_f0/75 - 1)
+* code pins at the row's own supply
+set code_value = $trim_code
+set code_level = $trim_corner_vdd
+source benches/code_pins.sp
+source benches/peak.sp
+let error = 100*abs($peak_f0/75 - 1)
 echo "trim_code = $trim_code"
-echo "f0_hz = $trim_f0"
+echo "f0_hz = $peak_f0"
 echo "f0_err_pct = $&error"
+echo "gain_db = $peak_gain_db"
+echo "q = $peak_q"
 .endc
 .end

@@ -32,8 +32,8 @@ rb4 b4d b4 1k
 xdut VDD 0 iin bp iref b0 b1 b2 b3 b4 rowan_biquad
 
 * load: mirror input, read through a zero-volt source
-vsense bp bpl 0
-xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+vsense bpl bp 0
+xload bpl bpl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 .control
 source benches/trim_search.sp

@@ -1,4 +1,4 @@
-* stab: phase margin of the filter loop, trimmed, Tian probe between RGM b and n
+* stab: phase margin of the filter loop, trimmed, Tian probe between RGM b and p
 .include ../cells/cdta.spice
 .include stab_top.spice
 
@@ -32,8 +32,8 @@ rb4 b4d b4 1k
 xdut VDD 0 iin bp iref b0 b1 b2 b3 b4 rowan_biquad_stab
 
 * load: mirror input, read through a zero-volt source
-vsense bp bpl 0
-xload bpl bpl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+vsense bpl bp 0
+xload bpl bpl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 .control
 source benches/trim_search.sp
@@ -46,14 +46,14 @@ source benches/code_pins.sp
 * The filter loop is the only loop with gain. The local loops are current
 * mirrors, which have no feedback amplifier and need no probe.
 
-* voltage injection, tv = -v(nb)/v(n)
+* voltage injection, tv = -v(pb)/v(p)
 alter @iin[acmag] = 0
 alter @v.xdut.vprobe[acmag] = 1
 ac dec 50 1 100k
-let tv = -v(xdut.nb)/v(xdut.n)
+let tv = -v(xdut.pb)/v(xdut.p)
 set voltage_run = $curplot
 
-* current injection into n, ti = -i/(i + 1) with i flowing from nb to n
+* current injection into p, ti = -i/(i + 1) with i flowing from pb to p
 alter @v.xdut.vprobe[acmag] = 0
 alter @i.xdut.iprobe[acmag] = 1
 ac dec 50 1 100k

@@ -1,34 +1,44 @@
-* cdu: current-differencing unit of the CDTA, Iz = 1.19 (Ip - In)
-* p and n are lvt diodes of the same size and current as the vref diode, so
-* both sit at vref. The p side is biased here with ib; the n side takes its
-* bias from RGM b's copy output, which carries the same trimmed current.
+* cdu: current-differencing unit of the CDTA, Iz = Ip - In
+
+* n takes the input and p the feedback. Each is a self-cascoded lvt diode
+* with a DC bias from the pfet mirror. n reaches z through one lvt copy, which
+* sets the gain at f0. p reaches z through an lvt copy and a cascoded DTMOS
+* mirror, the sign flip; its copy runs at its diode's V_SD, held by the
+* stacked diode, so the ratio does not follow VDD. vref, the reference of
+* every transconductor and the DC level of z and x, is a narrow lvt diode.
 
 .subckt cdu VDD VSS p n z vref ib
 
 * bias
-xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-* two units each, the current of RGM b's copy output
-xpbp1 p ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xpbp2 p ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xpbr1 vref ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xpbr2 vref ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xpbp p ib VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=8 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xpbn n ib VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=8 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xpbr vref ib VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * vref, referred to VSS
-xnr vref vref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xnr vref vref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* p path: lvt mirror, then a DTMOS mirror into z
-xnp p p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xnpa a p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xpa a a VDD a sky130_fd_pr__pfet_01v8 w=256 l=0.5 nf=2 as=37.12 ad=74.24 ps=256.58 pd=513.16
-* 1.19 makes up the DTMOS well conductances on z and x (design notes)
-xpz z a VDD a sky130_fd_pr__pfet_01v8 w=304.6 l=0.5 nf=2 as=44.167 ad=88.334 ps=305.18 pd=610.36
+* n path: lvt diode and its copy sinking from z
+xnn en n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=16 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xnnc n n en VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=1 as=26.1 ad=26.1 ps=180.58 pd=180.58
+xnz fz n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=16 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xnzc z n fz VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=1 as=26.1 ad=26.1 ps=180.58 pd=180.58
 
-* n path: lvt copy sinking from z
-xnn n n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xnz z n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.04 l=8 as=5.5216 ad=5.5216 ps=38.66 pd=38.66
+* p path: lvt mirror into the DTMOS diode
+xnp ep p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=16 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xnpc p p ep VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=1 as=26.1 ad=26.1 ps=180.58 pd=180.58
+xna fa p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=16 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xnac c p fa VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=1 as=26.1 ad=26.1 ps=180.58 pd=180.58
+
+* DTMOS mirror, cascoded; one well on net a, one on net c
+xpa a a VDD a sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
+xpac c c a c sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
+xpz m a VDD a sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
+xpzc z c m c sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
 
 * estimated wire loads
 cwa a VSS 5f
+cwc c VSS 5f
 cwp p VSS 10f
 cwn n VSS 10f
 cwr vref VSS 20f

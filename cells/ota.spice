@@ -1,36 +1,45 @@
 * ota: degenerated DTMOS OTA of the CDTA
-* The pair of rgm with two tail units a side and B/a = 800/538 = 1.5. xp is
-* the full output, xn a quarter-size copy of opposite sign.
+
+* Same core and folds as rgm at about 1.6 times its current. xp is the side-1
+* copy with its DC returned by a self-cascoded pfet; xn is a quarter-size
+* side-2 copy that sinks from a diode in the macro.
 
 .subckt ota VDD VSS z vref xp xn ib
 
-* bias mirror, each tail unit = ib
-xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xt1a s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xt1b s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xt2a s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xt2b s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+* bias diode and self-cascoded copies
+xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=13.4 l=16 as=3.886 ad=3.886 ps=27.38 pd=27.38
+xt1 t1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xt1c s1 ib t1 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 as=116 ad=116 ps=800.58 pd=800.58
+xt2 t2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xt2c s2 ib t2 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 as=116 ad=116 ps=800.58 pd=800.58
 
-* input side, one well on net z
-xm1m d1 z s1 z sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
-xm1q xn z s1 z sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 as=11.6 ad=23.2 ps=80.58 pd=161.16
-* degeneration half; both ends are strips shared with the pair
-xmda s1 z s2 z sky130_fd_pr__pfet_01v8 w=134.4 l=0.5 as=19.488 ad=19.488 ps=134.69 pd=134.69
+* pair, one well on each gate net
+xm1 d1 z s1 z sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=2 as=58 ad=116 ps=400.58 pd=801.16
+xm2 d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=2 as=58 ad=116 ps=400.58 pd=801.16
+* degeneration halves; both ends are strips shared with the pair
+xmda s1 z s2 z sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=29 ad=29 ps=200.29 pd=200.29
+xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=29 ad=29 ps=200.29 pd=200.29
 
-* reference side, one well on net vref
-xm2m xp vref s2 vref sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
-xm2q d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 as=11.6 ad=23.2 ps=80.58 pd=161.16
-xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=134.4 l=0.5 as=19.488 ad=19.488 ps=134.69 pd=134.69
+* fold diodes
+xn1 e1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xn1c d1 d1 e1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
+xn2 e2 d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xn2c d2 d2 e2 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
 
-* loads; L = 8 um keeps g_x small
-xn1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xnxp xp d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xn2 d2 d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnxn xn d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* xp: side-1 copy, DC back from the pfet source
+xnxp fxp d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xnxpc xp d1 fxp VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
+xpxp gxp ib VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 as=27.84 ad=27.84 ps=192.58 pd=192.58
+xpxpc xp ib gxp VDD sky130_fd_pr__pfet_01v8 w=400 l=1 as=116 ad=116 ps=800.58 pd=800.58
+
+* xn: quarter-size side-2 copy
+xnxn fxn d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=16 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xnxnc xn d2 fxn VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 
 * estimated wire loads
 cw1 s1 VSS 5f
 cw2 s2 VSS 5f
-cwd d1 VSS 3f
+cwd1 d1 VSS 5f
+cwd2 d2 VSS 5f
 
 .ends ota

@@ -1,40 +1,48 @@
 * rgm: resistor-emulating DTMOS transconductor
-* Split-tail DTMOS pair degenerated between its sources by two DTMOS devices,
-* one gated by each input, so the degeneration follows the input common mode.
-* In weak inversion gm = 2 P/(3.5 UT) for a portion carrying P, so gm follows
-* ib; B/a = 960/640 = 1.5 gives the flattest transfer (THD 0.3% at 50 mV).
-* on is the core output, op a single-ended copy at twice the core's current,
-* which also carries the DC that the load mirror needs.
+
+* The pair and its degeneration are DTMOS at L = 0.2 um, where the source-well
+* leak stays under 0.5% at 70 C. Two degeneration halves, one gated by each
+* input, make gm follow the tail current. Each side drains into a
+* self-cascoded lvt diode and returns through self-cascoded lvt copies, so no
+* DTMOS drain reaches an output. on is the side-2 copy with its DC returned by
+* a self-cascoded pfet; op is the side-1 copy and sinks its DC from the load.
 
 .subckt rgm VDD VSS in vref op on ib
 
-* bias mirror, each tail unit = ib
+* bias diode and self-cascoded copies: tails and on source match
 xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xt1a s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xt1b s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xt1c s1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xt2a s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xt2b s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
-xt2c s2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xt1 t1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=82 l=16 as=23.78 ad=23.78 ps=164.58 pd=164.58
+xt1c s1 ib t1 VDD sky130_fd_pr__pfet_01v8 w=200 l=1 as=58 ad=58 ps=400.58 pd=400.58
+xt2 t2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=82 l=16 as=23.78 ad=23.78 ps=164.58 pd=164.58
+xt2c s2 ib t2 VDD sky130_fd_pr__pfet_01v8 w=200 l=1 as=58 ad=58 ps=400.58 pd=400.58
 
-* input side, one well on net in
-xm1m on in s1 in sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
-xm1c VSS in s1 in sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
-* degeneration half; both ends are strips shared with the pair
-xmda s1 in s2 in sky130_fd_pr__pfet_01v8 w=160 l=0.5 as=23.2 ad=23.2 ps=160.29 pd=160.29
+* pair, one well on each gate net
+xm1 d1 in s1 in sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
+xm2 d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
+* degeneration halves; both ends are strips shared with the pair
+xmda s1 in s2 in sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
+xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
 
-* reference side, one well on net vref
-xm2m d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
-xm2c op vref s2 vref sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
-xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=160 l=0.5 as=23.2 ad=23.2 ps=160.29 pd=160.29
+* fold diodes; more area lowers their flicker but the diode pole then distorts op
+xn1 e1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xn1c d1 d1 e1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
+xn2 e2 d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xn2c d2 d2 e2 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
 
-* core load; L = 8 um keeps g_ds on z small against gmR
-xn2 d2 d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xnon on d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* on: side-2 copy, DC back from the pfet source
+xnon fon d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xnonc on d2 fon VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
+xpon gon ib VDD VDD sky130_fd_pr__pfet_01v8 w=82 l=16 as=23.78 ad=23.78 ps=164.58 pd=164.58
+xponc on ib gon VDD sky130_fd_pr__pfet_01v8 w=200 l=1 as=58 ad=58 ps=400.58 pd=400.58
+
+* op: side-1 copy
+xnop fop d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xnopc op d1 fop VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
 
 * estimated wire loads
 cw1 s1 VSS 5f
 cw2 s2 VSS 5f
-cwd d2 VSS 3f
+cwd1 d1 VSS 5f
+cwd2 d2 VSS 5f
 
 .ends rgm

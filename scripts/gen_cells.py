@@ -12,8 +12,8 @@ REF_WIDTH = 260
 BASE_UNITS = 52
 LEG_L = 8
 MIM_UNIT = 30
-C1_UNITS = 88
-C2_UNITS = 44
+C1_UNITS = 44
+C2_UNITS = 88
 
 
 def fet(name, d, g, s, b, model, w, l):

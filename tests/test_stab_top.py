@@ -13,6 +13,6 @@ def test_stab_top_is_the_macro_plus_probe():
     macro = netlist(ROOT / "cells/rowan_biquad.spice")
     probed = [line for line in netlist(ROOT / "benches/stab_top.spice")
               if not line.startswith(("vprobe ", "iprobe "))]
-    probed = [line.replace("rowan_biquad_stab", "rowan_biquad").replace(" vref nb onb ", " vref n onb ")
+    probed = [line.replace("rowan_biquad_stab", "rowan_biquad").replace(" vref opb pb ", " vref opb p ")
               for line in probed]
     assert probed == macro
