@@ -6,33 +6,11 @@ vvdd VDD 0 dc {vdd}
 btemp tmon 0 v=temper
 rtemp tmon 0 1meg
 
-* input: current source behind 1 GOhm and 5 pF
+* input at zero
 iin 0 iin dc 0 ac 1
-rsh iin 0 1g
-csh iin 0 5p
 
-* PTAT reference, cascoded source from VDD
-biref VDD iref i = 5n*(temper + 273.15)/300.15
-rref iref 0 10g
-cref iref 0 1p
-
-* code pins through 1 kOhm
-vb0 b0d 0 dc 0
-vb1 b1d 0 dc 0
-vb2 b2d 0 dc 0
-vb3 b3d 0 dc 0
-vb4 b4d 0 dc 0
-rb0 b0d b0 1k
-rb1 b1d b1 1k
-rb2 b2d b2 1k
-rb3 b3d b3 1k
-rb4 b4d b4 1k
-
-xdut VDD 0 iin bp iref b0 b1 b2 b3 b4 rowan_biquad
-
-* load: mirror input, read through a zero-volt source
-vsense bpl bp 0
-xload bpl bpl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* input shunt, PTAT reference, code pins, macro and output load
+.include fixture.sp
 
 * Bench copies of the DTMOS devices, each with the kit's vertical pnp beside
 * it (emitter at the source, base at the well, collector to VSS). Sources set

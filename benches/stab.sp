@@ -2,38 +2,23 @@
 .include ../cells/cdta.spice
 .include stab_top.spice
 
+* The fixture instantiates rowan_biquad as xdut. In this bench that name is a
+* shell around the probed copy, so the probe's nets are xdut.xstab.*. No
+* other rowan_biquad may be included here.
+.subckt rowan_biquad VDD VSS iin bp iref b0 b1 b2 b3 b4
+xstab VDD VSS iin bp iref b0 b1 b2 b3 b4 rowan_biquad_stab
+.ends rowan_biquad
+
 * supply ramps in 1 ms
 vvdd VDD 0 dc {vdd} pwl(0 0 1m {vdd})
 btemp tmon 0 v=temper
 rtemp tmon 0 1meg
 
-* input: current source behind 1 GOhm and 5 pF
+* input: 2 nA tone at 75 Hz
 iin 0 iin dc 0 ac 1 sin(0 2n 75 0 0 0)
-rsh iin 0 1g
-csh iin 0 5p
 
-* PTAT reference, cascoded source from VDD
-biref VDD iref i = 5n*(temper + 273.15)/300.15
-rref iref 0 10g
-cref iref 0 1p
-
-* code pins through 1 kOhm; each ramps with the supply once the code is set
-vb0 b0d 0 dc 0 pwl(0 0 1m 0)
-vb1 b1d 0 dc 0 pwl(0 0 1m 0)
-vb2 b2d 0 dc 0 pwl(0 0 1m 0)
-vb3 b3d 0 dc 0 pwl(0 0 1m 0)
-vb4 b4d 0 dc 0 pwl(0 0 1m 0)
-rb0 b0d b0 1k
-rb1 b1d b1 1k
-rb2 b2d b2 1k
-rb3 b3d b3 1k
-rb4 b4d b4 1k
-
-xdut VDD 0 iin bp iref b0 b1 b2 b3 b4 rowan_biquad_stab
-
-* load: mirror input, read through a zero-volt source
-vsense bpl bp 0
-xload bpl bpl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* input shunt, PTAT reference, code pins, macro and output load
+.include fixture.sp
 
 .control
 source benches/trim_search.sp
@@ -48,16 +33,16 @@ source benches/code_pins.sp
 
 * voltage injection, tv = -v(pb)/v(p)
 alter @iin[acmag] = 0
-alter @v.xdut.vprobe[acmag] = 1
+alter @v.xdut.xstab.vprobe[acmag] = 1
 ac dec 50 1 100k
-let tv = -v(xdut.pb)/v(xdut.p)
+let tv = -v(xdut.xstab.pb)/v(xdut.xstab.p)
 set voltage_run = $curplot
 
 * current injection into p, ti = -i/(i + 1) with i flowing from pb to p
-alter @v.xdut.vprobe[acmag] = 0
-alter @i.xdut.iprobe[acmag] = 1
+alter @v.xdut.xstab.vprobe[acmag] = 0
+alter @i.xdut.xstab.iprobe[acmag] = 1
 ac dec 50 1 100k
-let forward = -i(v.xdut.vprobe)
+let forward = -i(v.xdut.xstab.vprobe)
 let ti = -forward/(forward + 1)
 
 * Tian's combination, loop gain T with 1 + T in the denominator

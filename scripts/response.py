@@ -19,8 +19,11 @@ def deck(run_dir):
     body = (ROOT / "benches/response.sp").read_text().splitlines()
     lines = [body[0], f".lib {models} tt", ".temp 27", ".param vdd=1.1", ".option num_threads=1"]
     lines += [f".include {ROOT / 'cells' / cell}.spice" for cell in LEAF_CELLS]
+    # the deck runs from build/, so its includes get whole paths
     for line in body[1:]:
-        lines.append(line.replace("../cells/", f"{ROOT}/cells/"))
+        if line.startswith(".include "):
+            line = f".include {(ROOT / 'benches' / line.split()[1]).resolve()}"
+        lines.append(line)
     text = "\n".join(lines) + "\n"
     text = text.replace("wrdata response.dat", f"wrdata {run_dir / 'response.dat'}")
     return text
