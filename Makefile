@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cells run test signoff blocks
+.PHONY: setup cells layout run test signoff blocks
 
 setup:
 	apt-get update -qq
@@ -22,7 +22,27 @@ run: setup cells
 test: setup cells
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn cells, one Magic script each; Magic exits 0 after a script error,
+# so a run counts only if it wrote its GDS and logged no error
+LAYOUTS := $(wildcard layout/*.tcl)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@test -f "$(MAGICRC)" || { echo "layout: no Magic set-up at $(MAGICRC)"; exit 1; }
+	@mkdir -p build/layout
+	@for script in $(LAYOUTS); do \
+	  cell=$$(basename $$script .tcl); \
+	  echo "== magic $$script"; \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$script </dev/null >build/layout/$$cell.log 2>&1; \
+	  if grep -q "^Error" build/layout/$$cell.log || [ ! -s build/layout/$$cell.gds ]; then \
+	    cat build/layout/$$cell.log; \
+	    echo "layout: $$script failed, see build/layout/$$cell.log"; \
+	    exit 1; \
+	  fi; \
+	  grep "^$$cell:" build/layout/$$cell.log || true; \
+	done
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
