@@ -1,4 +1,4 @@
-* caps: C1, C2 and their ratio from the AC current at 75 Hz
+* caps: C1, C2 and their ratio C1/C2 from the AC current at 75 Hz
 
 * z driven, x held
 xz1 z1 x1 0 caps
@@ -19,7 +19,7 @@ let omega = 2*pi*75
 let c1 = 1e12*imag(-i(vz1))/omega
 let c2 = 1e12*imag(-i(vx2))/omega
 let czx = 1e15*imag(i(vx1))/omega
-let ratio = c2/c1
+let ratio = c1/c2
 echo "c1_pf = $&c1"
 echo "c2_pf = $&c2"
 echo "czx_ff = $&czx"

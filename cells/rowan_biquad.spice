@@ -2,7 +2,7 @@
 
 .subckt rowan_biquad VDD VSS iin bp iref b0 b1 b2 b3 b4
 
-xtrim VDD VSS iref b0 b1 b2 b3 b4 ib_ota ib_ra ib_rb ib_cdu ib_out trim
+xtrim VDD VSS iref b0 b1 b2 b3 b4 ib_ota ib_ra ib_rb ib_cdu trim
 xcdta VDD VSS p iin z vref x xn ib_cdu ib_ota cdta
 xra VDD VSS z vref bp z ib_ra rgm
 xrb VDD VSS x vref opb p ib_rb rgm

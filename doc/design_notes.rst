@@ -144,3 +144,21 @@ die with low MIM capacitance. Every trimmed unit was scaled down by 6%, so
 the codes moved up by about four. The whole run of commit 25ac5a6 selected 5
 to 8 at ff_hot, 14 to 17 at tt and 23 to 27 at ss_cold, and the worst
 selected f0 error over the 90 samples was 1.08%.
+
+Extracted C1 and C2 5% above the schematic
+------------------------------------------
+
+The first draw of ``caps`` placed the generator's units with their full
+top-plate contact, so m4 covered almost all of each capm, and gave both nets
+1.5 um channels (a version that was not committed). Its extracted netlist
+carried 7.95 pF of wiring on z and 4.30 pF on x, so at tt C1 read 168.2 pF
+and C2 84.5 pF against 160.0 and 80.0 pF on the schematic, and C2/C1 read
+0.5026 (``signoff sim signoff/caps.toml caps --corner tt``, extracted).
+About 90 fF a unit of that is Magic's m4-to-m3 overlap capacitance
+(84 aF/um^2) counted under the top plate, where the capm lies between the m4
+and the bottom plate and the MIM model already holds the plate's own
+capacitance. The generator's ``ccov`` sets the contact's share of the width,
+so the units are now drawn with a contact over 10% of it, which removes most
+of that excess. The z channels were then widened to 3.4 um against 1.0 um for
+x, so that both nets carry about the same wiring per unit. At tt the
+extracted C1 is now 162.3 pF, C2 81.3 pF and C2/C1 0.5006.

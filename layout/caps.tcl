@@ -1,6 +1,6 @@
-# caps: C1 (88 units on z) and C2 (44 units on x), common centroid, dummy ring
+# caps: C2 (88 units on x) and C1 (44 units on z), common centroid, dummy ring
 
-# Array of 11 rows by 12 columns of used units, in a ring of dummies. C2 takes
+# Array of 11 rows by 12 columns of used units, in a ring of dummies. C1 takes
 # the diagonals where (row + column) mod 3 is 2, four units in every row. The
 # pattern is point-symmetric about the array's centre, so both centroids fall
 # there.
@@ -23,13 +23,13 @@ set strip_right 31.6
 # the width to keep that error near 10 fF a unit.
 set contact_cover 10
 
-# Each gap between rows carries one m4 channel, z in even gaps and x in odd
+# Each gap between rows carries one m4 channel, x in even gaps and z in odd
 # ones, so every unit reaches its own net with a short stub and no wire
-# crosses another. z channels end on a bus at the left, x channels on one at
-# the right. The z channels are wider so that each net has about the same
-# wiring capacitance per unit, which keeps C2/C1 at 0.5 after extraction.
-set channel_width(z) 3.4
-set channel_width(x) 1.0
+# crosses another. x channels end on a bus at the left, z channels on one at
+# the right. The x channels are wider so that each net has about the same
+# wiring capacitance per unit, which keeps C1/C2 at 0.5 after extraction.
+set channel_width(x) 3.4
+set channel_width(z) 1.0
 set stub_width 2.0
 set bus_width 3.0
 
@@ -43,7 +43,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc channel_net {gap} {
-    expr {$gap % 2 == 0 ? "z" : "x"}
+    expr {$gap % 2 == 0 ? "x" : "z"}
 }
 
 # channel above row gap, as {bottom top}
@@ -59,7 +59,7 @@ proc unit_net {row column} {
     if {$row == 0 || $column == 0 || $row == $rows + 1 || $column == $columns + 1} {
         return dummy
     }
-    expr {($row + $column) % 3 == 2 ? "x" : "z"}
+    expr {($row + $column) % 3 == 2 ? "z" : "x"}
 }
 
 file mkdir build/layout
@@ -68,7 +68,7 @@ load caps -silent
 box values 0 0 0 0
 
 # pattern check
-foreach net {z x} {
+foreach net {x z} {
     set count($net) 0
     set row_sum($net) 0
     set column_sum($net) 0
@@ -81,10 +81,10 @@ for {set row 1} {$row <= $rows} {incr row} {
         incr column_sum($net) $column
     }
 }
-if {$count(z) != 88 || $count(x) != 44} {
-    error "caps: the pattern has $count(z) units on z and $count(x) on x"
+if {$count(x) != 88 || $count(z) != 44} {
+    error "caps: the pattern has $count(x) units on x and $count(z) on z"
 }
-foreach net {z x} {
+foreach net {x z} {
     if {2 * $row_sum($net) != ($rows + 1) * $count($net) ||
         2 * $column_sum($net) != ($columns + 1) * $count($net)} {
         error "caps: the centroid of the $net units is off the array's centre"
@@ -95,7 +95,7 @@ foreach net {z x} {
 set prefix(z) c1
 set prefix(x) c2
 set prefix(dummy) dummy
-foreach net {z x dummy} {
+foreach net {x z dummy} {
     set index($net) 0
 }
 for {set row 0} {$row <= $rows + 1} {incr row} {
@@ -130,35 +130,35 @@ set array_top [expr {($rows + 1) * $pitch_y + $unit_height}]
 rect metal3 0 0 $array_right $array_top
 
 # channels and buses
-set z_bus_left [expr {-2.0 - $bus_width}]
-set z_bus_right -2.0
-set x_bus_left [expr {$array_right + 2.0}]
-set x_bus_right [expr {$x_bus_left + $bus_width}]
-set z_end [expr {($columns + 1) * $pitch_x - 0.5}]
-set x_start [expr {$pitch_x - 0.5}]
-set z_span [list [lindex [channel 0] 0] [lindex [channel [expr {$rows - 1}]] 1]]
-set x_span [list [lindex [channel 1] 0] [lindex [channel $rows] 1]]
+set left_bus_left [expr {-2.0 - $bus_width}]
+set left_bus_right -2.0
+set right_bus_left [expr {$array_right + 2.0}]
+set right_bus_right [expr {$right_bus_left + $bus_width}]
+set left_end [expr {($columns + 1) * $pitch_x - 0.5}]
+set right_start [expr {$pitch_x - 0.5}]
+set left_span [list [lindex [channel 0] 0] [lindex [channel [expr {$rows - 1}]] 1]]
+set right_span [list [lindex [channel 1] 0] [lindex [channel $rows] 1]]
 for {set gap 0} {$gap <= $rows} {incr gap} {
     lassign [channel $gap] bottom top
-    if {[channel_net $gap] eq "z"} {
-        rect metal4 $z_bus_left $bottom $z_end $top
+    if {[channel_net $gap] eq "x"} {
+        rect metal4 $left_bus_left $bottom $left_end $top
     } else {
-        rect metal4 $x_start $bottom $x_bus_right $top
+        rect metal4 $right_start $bottom $right_bus_right $top
     }
 }
-rect metal4 $z_bus_left [lindex $z_span 0] $z_bus_right [lindex $z_span 1]
-rect metal4 $x_bus_left [lindex $x_span 0] $x_bus_right [lindex $x_span 1]
+rect metal4 $left_bus_left [lindex $left_span 0] $left_bus_right [lindex $left_span 1]
+rect metal4 $right_bus_left [lindex $right_span 0] $right_bus_right [lindex $right_span 1]
 
 # ports
-area $z_bus_left [lindex $z_span 0] $z_bus_right [lindex $z_span 1]
-label z c metal4
-area $x_bus_left [lindex $x_span 0] $x_bus_right [lindex $x_span 1]
+area $left_bus_left [lindex $left_span 0] $left_bus_right [lindex $left_span 1]
 label x c metal4
+area $right_bus_left [lindex $right_span 0] $right_bus_right [lindex $right_span 1]
+label z c metal4
 area 0 0 $array_right 2.0
 label VSS c metal3
 
 select top cell
-puts "caps: $index(z) units on z, $index(x) on x, $index(dummy) dummies,\
+puts "caps: $index(x) units on x, $index(z) on z, $index(dummy) dummies,\
     [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
 gds write build/layout/caps.gds
 quit -noprompt
