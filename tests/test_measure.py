@@ -54,21 +54,56 @@ def test_peak_known_bandpass(tmp_path, f0, q, split, gain):
     assert figure(log, "gain") == pytest.approx(gain, abs=0.02)
 
 
-def test_peak_fails_without_a_peak(tmp_path):
-    lowpass = """* low-pass, no peak in the band
-iin 0 a dc 0 ac 1
-c1 a 0 1u
-vsense a r 0
-r1 r 0 100
-.control
-source benches/peak.sp
-echo "f0 = $peak_f0"
-.endc
-.end
-"""
-    code, log = run(tmp_path, lowpass)
+def test_peak_clamps_a_missing_low_side(tmp_path):
+    # f0 25 Hz and Q 0.5: the low -3 dB point, 10.4 Hz, lies below the sweep
+    code, log = run(tmp_path, bandpass(25.0, 0.5, False))
+    assert code == 0, log[-2000:]
+    high = 25.0 * (math.sqrt(2) + 1)
+    assert figure(log, "f0") == pytest.approx(25.0, rel=2e-3, abs=0)
+    assert figure(log, "q") == pytest.approx(25.0 / (high - 20.0), rel=5e-3, abs=0)
+    assert figure(log, "gain") == pytest.approx(0.0, abs=0.02)
+
+
+FIRST_ORDER = (CASES / "first_order.sp.in").read_text()
+HALF_POWER = 10 ** (-3.0103 / 10)
+
+
+@pytest.mark.parametrize("corner", [60.0, 150.0])
+def test_peak_of_a_lowpass_is_the_low_edge(tmp_path, corner):
+    # current in R beside C: 1/(1 + j f/fc), largest at 20 Hz
+    capacitance = 1 / (2 * math.pi * 100 * corner)
+    code, log = run(tmp_path, FIRST_ORDER.format(kind="low-pass", reactance=f"c1 a 0 {capacitance}"))
+    assert code == 0, log[-2000:]
+    at_edge = 1 + (20.0 / corner) ** 2
+    high = corner * math.sqrt(at_edge / HALF_POWER - 1)
+    assert figure(log, "f0") == pytest.approx(20.0, rel=1e-4, abs=0)
+    assert figure(log, "gain") == pytest.approx(-10 * math.log10(at_edge), abs=0.005)
+    assert figure(log, "q") == pytest.approx(20.0 / (high - 20.0), rel=5e-3, abs=0)
+
+
+@pytest.mark.parametrize("corner", [250.0, 100.0])
+def test_peak_of_a_highpass_is_the_high_edge(tmp_path, corner):
+    # current in R beside L: 1/(1 - j fc/f), largest at 300 Hz
+    inductance = 100 / (2 * math.pi * corner)
+    code, log = run(tmp_path, FIRST_ORDER.format(kind="high-pass", reactance=f"l1 a 0 {inductance}"))
+    assert code == 0, log[-2000:]
+    at_edge = 1 + (corner / 300.0) ** 2
+    low = corner / math.sqrt(at_edge / HALF_POWER - 1)
+    assert figure(log, "f0") == pytest.approx(300.0, rel=1e-4, abs=0)
+    assert figure(log, "gain") == pytest.approx(-10 * math.log10(at_edge), abs=0.005)
+    assert figure(log, "q") == pytest.approx(300.0 / (300.0 - low), rel=5e-3, abs=0)
+
+
+@pytest.mark.parametrize("sense", [
+    "vother a r 0",                          # no vsense at all
+    "vother a r 0\nvsense idle 0 0\nridle idle 0 1k",  # vsense carries no current
+])
+def test_peak_fails_without_the_input(tmp_path, sense):
+    text = bandpass(75.0, 0.94, False).replace("vsense a r 0", sense)
+    code, log = run(tmp_path, text)
     assert "Error" in log or code != 0
-    assert not re.search(r"^f0 = [-+0-9.eE]+", log, re.MULTILINE)
+    for name in ("f0", "q", "gain"):
+        assert not re.search(rf"^{name} = [-+0-9.eE]+", log, re.MULTILINE)
 
 
 @pytest.mark.parametrize("second, third", [(40e-12, 20e-12), (20e-12, 40e-12), (0.0, 0.0)])
