@@ -2,6 +2,12 @@
 .include ../cells/cdta.spice
 .include ../cells/rowan_biquad.spice
 
+* ngspice puts GMIN across every junction and scales it with m, which at the
+* default 1e-12 S gives each pnp copy about 1 pA/V of false collector current
+* per unit emitter, more than the real reverse current. A GMIN of 1e-15 S
+* keeps that under 1% of it.
+.option gmin=1e-15
+
 vvdd VDD 0 dc {vdd}
 btemp tmon 0 v=temper
 rtemp tmon 0 1meg
@@ -13,96 +19,130 @@ iin 0 iin dc 0 ac 1
 .include fixture.sp
 
 * Bench copies of the DTMOS devices, each with the kit's vertical pnp beside
-* it (emitter at the source, base at the well, collector to VSS). Sources set
-* every terminal to the voltage that the filter's operating point gives, so
-* the copies load nothing in the macro. The pnp is one 0.68 x 0.68 um emitter
-* scaled to the device's source area by m, because the kit's mult only
-* scales the mismatch spread. Sizes are copied from the cells and must be
-* kept in step with them.
+* it (emitter at a p+ diffusion, base at the well, collector to ground).
+* Sources set every terminal to the voltage that the filter's operating point
+* gives, so the copies load nothing in the macro; they start at 0 V and so
+* carry nothing during the trim search. The pnp is one 0.68 x 0.68 um emitter
+* scaled to the diffusion's area by m, because the kit's mult only scales the
+* mismatch spread. A degeneration half has a p+ end on each side's source node,
+* so it gets a pnp at each end. scripts/sync_dtmos_bench.py copies the sizes
+* from the cells.
 
-* CDU, well on net a, source at VDD
-* The well starts at VDD, so the copies carry nothing during the trim search.
-vcdu_g cdu_g 0 dc {vdd}
+* CDU mirror, well on a
+vpa_g pa_g 0 0
+vpa_s pa_s 0 0
 vpa_d pa_d 0 0
-xpa pa_d cdu_g VDD cdu_g sky130_fd_pr__pfet_01v8 w=256 l=0.5 nf=2 as=37.12 ad=74.24 ps=256.58 pd=513.16
-xpa_q pa_c cdu_g VDD sky130_fd_pr__pnp_05v5_W0p68L0p68 m={37.12/0.4624} mult={37.12/0.4624}
+xpa pa_d pa_g pa_s pa_g sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
+xpa_q pa_c pa_g pa_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={8.7/0.4624} mult={8.7/0.4624}
 vpa_c pa_c 0 0
+vpac_g pac_g 0 0
+vpac_s pac_s 0 0
+vpac_d pac_d 0 0
+xpac pac_d pac_g pac_s pac_g sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
+xpac_q pac_c pac_g pac_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={8.7/0.4624} mult={8.7/0.4624}
+vpac_c pac_c 0 0
+vpz_g pz_g 0 0
+vpz_s pz_s 0 0
 vpz_d pz_d 0 0
-xpz pz_d cdu_g VDD cdu_g sky130_fd_pr__pfet_01v8 w=304.6 l=0.5 nf=2 as=44.167 ad=88.334 ps=305.18 pd=610.36
-xpz_q pz_c cdu_g VDD sky130_fd_pr__pnp_05v5_W0p68L0p68 m={44.167/0.4624} mult={44.167/0.4624}
+xpz pz_d pz_g pz_s pz_g sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
+xpz_q pz_c pz_g pz_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={8.7/0.4624} mult={8.7/0.4624}
 vpz_c pz_c 0 0
+vpzc_g pzc_g 0 0
+vpzc_s pzc_s 0 0
+vpzc_d pzc_d 0 0
+xpzc pzc_d pzc_g pzc_s pzc_g sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
+xpzc_q pzc_c pzc_g pzc_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={8.7/0.4624} mult={8.7/0.4624}
+vpzc_c pzc_c 0 0
 
-* OTA input side, well on z, source s1
-vota1_g ota1_g 0 0
-vota1_s ota1_s 0 0
-vo1m_d o1m_d 0 0
-xo1m o1m_d ota1_g ota1_s ota1_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
-xo1m_q o1m_c ota1_g ota1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
-vo1m_c o1m_c 0 0
-vo1q_d o1q_d 0 0
-xo1q o1q_d ota1_g ota1_s ota1_g sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 as=11.6 ad=23.2 ps=80.58 pd=161.16
-xo1q_q o1q_c ota1_g ota1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={11.6/0.4624} mult={11.6/0.4624}
-vo1q_c o1q_c 0 0
+* OTA, input well on z, reference well on vref
+vo1_g o1_g 0 0
+vo1_s o1_s 0 0
+vo1_d o1_d 0 0
+xo1 o1_d o1_g o1_s o1_g sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=2 as=58 ad=116 ps=400.58 pd=801.16
+xo1_q o1_c o1_g o1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={58/0.4624} mult={58/0.4624}
+vo1_c o1_c 0 0
+vo2_g o2_g 0 0
+vo2_s o2_s 0 0
+vo2_d o2_d 0 0
+xo2 o2_d o2_g o2_s o2_g sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=2 as=58 ad=116 ps=400.58 pd=801.16
+xo2_q o2_c o2_g o2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={58/0.4624} mult={58/0.4624}
+vo2_c o2_c 0 0
+voda_g oda_g 0 0
+voda_s oda_s 0 0
+voda_d oda_d 0 0
+xoda oda_d oda_g oda_s oda_g sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=29 ad=29 ps=200.29 pd=200.29
+xoda_q oda_c oda_g oda_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
+voda_c oda_c 0 0
+xoda_qd oda_cd oda_g oda_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
+voda_cd oda_cd 0 0
+vodb_g odb_g 0 0
+vodb_s odb_s 0 0
+vodb_d odb_d 0 0
+xodb odb_d odb_g odb_s odb_g sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=29 ad=29 ps=200.29 pd=200.29
+xodb_q odb_c odb_g odb_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
+vodb_c odb_c 0 0
+xodb_qd odb_cd odb_g odb_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
+vodb_cd odb_cd 0 0
 
-* OTA reference side, well on vref, source s2
-vota2_g ota2_g 0 0
-vota2_s ota2_s 0 0
-vo2m_d o2m_d 0 0
-xo2m o2m_d ota2_g ota2_s ota2_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
-xo2m_q o2m_c ota2_g ota2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
-vo2m_c o2m_c 0 0
-vo2q_d o2q_d 0 0
-xo2q o2q_d ota2_g ota2_s ota2_g sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 as=11.6 ad=23.2 ps=80.58 pd=161.16
-xo2q_q o2q_c ota2_g ota2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={11.6/0.4624} mult={11.6/0.4624}
-vo2q_c o2q_c 0 0
+* RGM a, input well on z
+va1_g a1_g 0 0
+va1_s a1_s 0 0
+va1_d a1_d 0 0
+xa1 a1_d a1_g a1_s a1_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
+xa1_q a1_c a1_g a1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={34.8/0.4624} mult={34.8/0.4624}
+va1_c a1_c 0 0
+va2_g a2_g 0 0
+va2_s a2_s 0 0
+va2_d a2_d 0 0
+xa2 a2_d a2_g a2_s a2_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
+xa2_q a2_c a2_g a2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={34.8/0.4624} mult={34.8/0.4624}
+va2_c a2_c 0 0
+vada_g ada_g 0 0
+vada_s ada_s 0 0
+vada_d ada_d 0 0
+xada ada_d ada_g ada_s ada_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
+xada_q ada_c ada_g ada_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
+vada_c ada_c 0 0
+xada_qd ada_cd ada_g ada_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
+vada_cd ada_cd 0 0
+vadb_g adb_g 0 0
+vadb_s adb_s 0 0
+vadb_d adb_d 0 0
+xadb adb_d adb_g adb_s adb_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
+xadb_q adb_c adb_g adb_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
+vadb_c adb_c 0 0
+xadb_qd adb_cd adb_g adb_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
+vadb_cd adb_cd 0 0
 
-* RGM a input side, well on z, source s1
-vra1_g ra1_g 0 0
-vra1_s ra1_s 0 0
-va1m_d a1m_d 0 0
-xa1m a1m_d ra1_g ra1_s ra1_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
-xa1m_q a1m_c ra1_g ra1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={23.2/0.4624} mult={23.2/0.4624}
-va1m_c a1m_c 0 0
-va1c_d a1c_d 0 0
-xa1c a1c_d ra1_g ra1_s ra1_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
-xa1c_q a1c_c ra1_g ra1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
-va1c_c a1c_c 0 0
-
-* RGM a reference side, well on vref, source s2
-vra2_g ra2_g 0 0
-vra2_s ra2_s 0 0
-va2m_d a2m_d 0 0
-xa2m a2m_d ra2_g ra2_s ra2_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
-xa2m_q a2m_c ra2_g ra2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={23.2/0.4624} mult={23.2/0.4624}
-va2m_c a2m_c 0 0
-va2c_d a2c_d 0 0
-xa2c a2c_d ra2_g ra2_s ra2_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
-xa2c_q a2c_c ra2_g ra2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
-va2c_c a2c_c 0 0
-
-* RGM b input side, well on x, source s1
-vrb1_g rb1_g 0 0
-vrb1_s rb1_s 0 0
-vb1m_d b1m_d 0 0
-xb1m b1m_d rb1_g rb1_s rb1_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
-xb1m_q b1m_c rb1_g rb1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={23.2/0.4624} mult={23.2/0.4624}
-vb1m_c b1m_c 0 0
-vb1c_d b1c_d 0 0
-xb1c b1c_d rb1_g rb1_s rb1_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
-xb1c_q b1c_c rb1_g rb1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
-vb1c_c b1c_c 0 0
-
-* RGM b reference side, well on vref, source s2
-vrb2_g rb2_g 0 0
-vrb2_s rb2_s 0 0
-vb2m_d b2m_d 0 0
-xb2m b2m_d rb2_g rb2_s rb2_g sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=2 as=23.2 ad=46.4 ps=160.58 pd=321.16
-xb2m_q b2m_c rb2_g rb2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={23.2/0.4624} mult={23.2/0.4624}
-vb2m_c b2m_c 0 0
-vb2c_d b2c_d 0 0
-xb2c b2c_d rb2_g rb2_s rb2_g sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=2 as=46.4 ad=92.8 ps=320.58 pd=641.16
-xb2c_q b2c_c rb2_g rb2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={46.4/0.4624} mult={46.4/0.4624}
-vb2c_c b2c_c 0 0
+* RGM b, input well on x
+vb1_g b1_g 0 0
+vb1_s b1_s 0 0
+vb1_d b1_d 0 0
+xb1 b1_d b1_g b1_s b1_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
+xb1_q b1_c b1_g b1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={34.8/0.4624} mult={34.8/0.4624}
+vb1_c b1_c 0 0
+vb2_g b2_g 0 0
+vb2_s b2_s 0 0
+vb2_d b2_d 0 0
+xb2 b2_d b2_g b2_s b2_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
+xb2_q b2_c b2_g b2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={34.8/0.4624} mult={34.8/0.4624}
+vb2_c b2_c 0 0
+vbda_g bda_g 0 0
+vbda_s bda_s 0 0
+vbda_d bda_d 0 0
+xbda bda_d bda_g bda_s bda_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
+xbda_q bda_c bda_g bda_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
+vbda_c bda_c 0 0
+xbda_qd bda_cd bda_g bda_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
+vbda_cd bda_cd 0 0
+vbdb_g bdb_g 0 0
+vbdb_s bdb_s 0 0
+vbdb_d bdb_d 0 0
+xbdb bdb_d bdb_g bdb_s bdb_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
+xbdb_q bdb_c bdb_g bdb_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
+vbdb_c bdb_c 0 0
+xbdb_qd bdb_cd bdb_g bdb_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
+vbdb_cd bdb_cd 0 0
 
 .control
 source benches/trim_search.sp
@@ -114,38 +154,67 @@ source benches/code_pins.sp
 
 * filter operating point, copied onto the bench devices
 op
-alter vcdu_g dc = v(xdut.xcdta.xcdu.a)
-alter vpa_d dc = v(xdut.xcdta.xcdu.a)
-alter vpz_d dc = v(xdut.z)
+let cdu_a = v(xdut.xcdta.xcdu.a)
+let cdu_c = v(xdut.xcdta.xcdu.c)
+let cdu_m = v(xdut.xcdta.xcdu.m)
+alter vpa_g dc = cdu_a
+alter vpa_s dc = v(VDD)
+alter vpa_d dc = cdu_a
+alter vpac_g dc = cdu_c
+alter vpac_s dc = cdu_a
+alter vpac_d dc = cdu_c
+alter vpz_g dc = cdu_a
+alter vpz_s dc = v(VDD)
+alter vpz_d dc = cdu_m
+alter vpzc_g dc = cdu_c
+alter vpzc_s dc = cdu_m
+alter vpzc_d dc = v(xdut.z)
 
-alter vota1_g dc = v(xdut.z)
-alter vota1_s dc = v(xdut.xcdta.xota.s1)
-alter vo1m_d dc = v(xdut.xcdta.xota.d1)
-alter vo1q_d dc = v(xdut.xn)
-alter vota2_g dc = v(xdut.vref)
-alter vota2_s dc = v(xdut.xcdta.xota.s2)
-alter vo2m_d dc = v(xdut.x)
-alter vo2q_d dc = v(xdut.xcdta.xota.d2)
+* transconductors: the pair device of each side, and both degeneration
+* halves between s1 (drain end) and s2 (source end)
+alter vo1_g dc = v(xdut.z)
+alter vo1_s dc = v(xdut.xcdta.xota.s1)
+alter vo1_d dc = v(xdut.xcdta.xota.d1)
+alter vo2_g dc = v(xdut.vref)
+alter vo2_s dc = v(xdut.xcdta.xota.s2)
+alter vo2_d dc = v(xdut.xcdta.xota.d2)
+alter voda_g dc = v(xdut.z)
+alter voda_s dc = v(xdut.xcdta.xota.s2)
+alter voda_d dc = v(xdut.xcdta.xota.s1)
+alter vodb_g dc = v(xdut.vref)
+alter vodb_s dc = v(xdut.xcdta.xota.s2)
+alter vodb_d dc = v(xdut.xcdta.xota.s1)
 
-alter vra1_g dc = v(xdut.z)
-alter vra1_s dc = v(xdut.xra.s1)
-alter va1m_d dc = v(xdut.z)
-alter vra2_g dc = v(xdut.vref)
-alter vra2_s dc = v(xdut.xra.s2)
-alter va2m_d dc = v(xdut.xra.d2)
-alter va2c_d dc = v(bp)
+alter va1_g dc = v(xdut.z)
+alter va1_s dc = v(xdut.xra.s1)
+alter va1_d dc = v(xdut.xra.d1)
+alter va2_g dc = v(xdut.vref)
+alter va2_s dc = v(xdut.xra.s2)
+alter va2_d dc = v(xdut.xra.d2)
+alter vada_g dc = v(xdut.z)
+alter vada_s dc = v(xdut.xra.s2)
+alter vada_d dc = v(xdut.xra.s1)
+alter vadb_g dc = v(xdut.vref)
+alter vadb_s dc = v(xdut.xra.s2)
+alter vadb_d dc = v(xdut.xra.s1)
 
-alter vrb1_g dc = v(xdut.x)
-alter vrb1_s dc = v(xdut.xrb.s1)
-alter vb1m_d dc = v(xdut.onb)
-alter vrb2_g dc = v(xdut.vref)
-alter vrb2_s dc = v(xdut.xrb.s2)
-alter vb2m_d dc = v(xdut.xrb.d2)
-alter vb2c_d dc = v(xdut.n)
+alter vb1_g dc = v(xdut.x)
+alter vb1_s dc = v(xdut.xrb.s1)
+alter vb1_d dc = v(xdut.xrb.d1)
+alter vb2_g dc = v(xdut.vref)
+alter vb2_s dc = v(xdut.xrb.s2)
+alter vb2_d dc = v(xdut.xrb.d2)
+alter vbda_g dc = v(xdut.x)
+alter vbda_s dc = v(xdut.xrb.s2)
+alter vbda_d dc = v(xdut.xrb.s1)
+alter vbdb_g dc = v(xdut.vref)
+alter vbdb_s dc = v(xdut.xrb.s2)
+alter vbdb_d dc = v(xdut.xrb.s1)
 
-* leakage over drain current in percent, device by device
 op
-foreach device pa pz o1m o1q o2m o2q a1m a1c a2m a2c b1m b1c b2m b2c
+
+* CDU: pnp and source-well current over drain current
+foreach device pa pac pz pzc
   let drain = i(v{$device}_d)
   let collector = i(v{$device}_c)
   let junction = @m.x{$device}.msky130_fd_pr__pfet_01v8[ibs]
@@ -154,9 +223,28 @@ foreach device pa pz o1m o1q o2m o2q a1m a1c a2m a2c b1m b1c b2m b2c
   echo "dtmos: $device drain $&drain A, pnp $&collector A, source-well $&junction A, $&shown %"
 end
 
-compose cdu values $&leak_pa $&leak_pz
-compose ota values $&leak_o1m $&leak_o1q $&leak_o2m $&leak_o2q
-compose rgm values $&leak_a1m $&leak_a1c $&leak_a2m $&leak_a2c $&leak_b1m $&leak_b1c $&leak_b2m $&leak_b2c
+* transconductors: everything that leaves a side's source node through a
+* well, over that side's pair drain current
+foreach cell o a b
+  let side1 = i(v{$cell}1_c) + @m.x{$cell}1.msky130_fd_pr__pfet_01v8[ibs]
+  let side1 = side1 + i(v{$cell}da_cd) + @m.x{$cell}da.msky130_fd_pr__pfet_01v8[ibd]
+  let side1 = side1 + i(v{$cell}db_cd) + @m.x{$cell}db.msky130_fd_pr__pfet_01v8[ibd]
+  let side2 = i(v{$cell}2_c) + @m.x{$cell}2.msky130_fd_pr__pfet_01v8[ibs]
+  let side2 = side2 + i(v{$cell}da_c) + @m.x{$cell}da.msky130_fd_pr__pfet_01v8[ibs]
+  let side2 = side2 + i(v{$cell}db_c) + @m.x{$cell}db.msky130_fd_pr__pfet_01v8[ibs]
+  let drain1 = i(v{$cell}1_d)
+  let drain2 = i(v{$cell}2_d)
+  let leak_{$cell}1 = 100*side1/drain1
+  let leak_{$cell}2 = 100*side2/drain2
+  let shown1 = leak_{$cell}1
+  let shown2 = leak_{$cell}2
+  echo "dtmos: $cell side 1 drain $&drain1 A, leak $&side1 A, $&shown1 %"
+  echo "dtmos: $cell side 2 drain $&drain2 A, leak $&side2 A, $&shown2 %"
+end
+
+compose cdu values $&leak_pa $&leak_pac $&leak_pz $&leak_pzc
+compose ota values $&leak_o1 $&leak_o2
+compose rgm values $&leak_a1 $&leak_a2 $&leak_b1 $&leak_b2
 let leak_cdu = vecmax(cdu)
 let leak_ota = vecmax(ota)
 let leak_rgm = vecmax(rgm)

@@ -2,47 +2,54 @@
 
 vvdd VDD 0 dc {vdd}
 
-* cdu with the input shunt on p and RGM b's DC into n
-xcdu VDD 0 p n zc vref ibc cdu
-ibc ibc 0 dc {5n*2.5/4}
-rsh p 0 1g
-csh p 0 5p
-inb 0 n dc {2*5n*2.5/4}
+* trim outputs at code 13 are PTAT, as the reference
 
-* The other blocks and every driven node sit at the CDU's own vref through
-* this follower, so that each device works at the potential it has in the
-* macro at this corner.
+* cdu as in the macro: input shunt on n, p on its own bias
+xcdu VDD 0 p n zc vref ibc cdu
+bibc ibc 0 i = 5n*2.5/4*(temper + 273.15)/300.15
+rsh n 0 1g
+csh n 0 5p
+
+* z and x sit at vref in the macro, so every driven or held node follows the
+* CDU's own vref here
 evr vr 0 vref 0 1
 vzc zc vr dc 0 ac 1
 
 * ota, z driven with xp held
 xotaz VDD 0 zo vr xpo xno ibo ota
-ibo ibo 0 dc {5n*0.81/4}
+bibo ibo 0 i = 5n*0.81/4*(temper + 273.15)/300.15
 vzo zo vr dc 0 ac 1
 vxpo xpo vr dc 0
-vxno xno vr dc 0
+xdxno xno xno VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * ota, xp driven with z held
 xotax VDD 0 zx vr xpx xnx ibx ota
-ibx ibx 0 dc {5n*0.81/4}
+bibx ibx 0 i = 5n*0.81/4*(temper + 273.15)/300.15
 vzx zx vr dc 0
 vxpx xpx vr dc 0 ac 1
-vxnx xnx vr dc 0
+xdxnx xnx xnx VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* rgm wired as RGM a, in = on
+* rgm wired as RGM a, in = on, op into the bench load
 xrgma VDD 0 ra vr opa ra iba rgm
-iba iba 0 dc {5n*2.5/4}
+biba iba 0 i = 5n*2.5/4*(temper + 273.15)/300.15
 vra ra vr dc 0 ac 1
-vopa opa vr dc 0
+vopa opa opal dc 0
+xloada opal opal VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* rgm with in driven and both outputs held: gmR and the input well
+* rgm with in driven, on held at z's level: gmR and the input well
 xrgmt VDD 0 rt vr opt ont ibt rgm
-ibt ibt 0 dc {5n*2.5/4}
+bibt ibt 0 i = 5n*2.5/4*(temper + 273.15)/300.15
 vrt rt vr dc 0 ac 1
-vopt opt vr dc 0
 vont ont vr dc 0
+vopt opt optl dc 0
+xloadt optl optl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 .control
+op
+let vref_v = v(vref)
+let z_cdu_v = v(xcdu.m)
+echo "levels: vref $&vref_v V, CDU copy source $&z_cdu_v V"
+
 ac lin 1 75 75
 
 * conductance each block draws from its driven node, and RGM's gm

@@ -2,11 +2,12 @@
 vvdd VDD 0 dc {vdd}
 
 * bias at code 13, 5 nA x unit/4 x (52 + code)/65 for a trim unit of 2.5 um
-* n takes the DC copy current of RGM b, two of its units
 iib ib 0 dc {5n*2.5/4}
-inb 0 n dc {2*5n*2.5/4}
 
-* p stays at its own bias, and this source only names an input for .noise
+* n carries the input shunt, p sits on its own bias, and this source only
+* names an input for .noise
+rsh n 0 1g
+csh n 0 5p
 ip 0 p dc 0 ac 1
 
 xcdu VDD 0 p n z vref ib cdu

@@ -4,9 +4,10 @@ vvdd VDD 0 dc {vdd}
 * bias at code 13, 5 nA x unit/4 x (52 + code)/65 for a trim unit of 2.5 um
 iib ib 0 dc {5n*2.5/4}
 
-* vref level from a copy of the CDU's vref diode at two units of ib_cdu
-irep 0 rep dc {2*5n*2.5/4}
-xrep rep rep 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* vref level from a CDU at code 13, as the macro makes it
+xlevel VDD 0 lp ln lz rep iblevel cdu
+iblevel iblevel 0 dc {5n*2.5/4}
+vlz lz 0 dc 0.35
 
 * in, vref, op and on sit on quiet sources at that level, and vop senses op
 vvref vref 0 dc 0.35
@@ -21,6 +22,7 @@ hsense nout 0 vop 1
 .control
 op
 let level = v(rep)
+alter vlz dc = $&level
 alter vvref dc = $&level
 alter vin dc = $&level
 alter vop dc = $&level

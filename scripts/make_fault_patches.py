@@ -8,42 +8,61 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = "sky130_fd_pr__pfet_01v8 "
 
 
+def device_line(text, prefix):
+    lines = [line for line in text.splitlines(keepends=True) if line.startswith(prefix)]
+    assert len(lines) == 1, f"no single line '{prefix}...'"
+    return lines[0]
+
+
 def wells_to_source(text):
-    for device, output in (("xm1m", "d1"), ("xm1q", "xn")):
-        before = f"{device} {output} z s1 z "
-        assert before in text, f"no '{before}' in the OTA"
-        text = text.replace(before, f"{device} {output} z s1 s1 ")
+    for device, drain in (("xm1", "d1"), ("xmda", "s1")):
+        before = f"{device} {drain} z s"
+        line = device_line(text, before)
+        source = line.split()[3]
+        text = text.replace(line, line.replace(f" z {source} z ", f" z {source} s1 ", 1))
     return text
 
 
-def p_copy_at_diode_size(text):
-    lines = text.splitlines(keepends=True)
-    diode = next(line for line in lines if line.startswith("xpa a a VDD a "))
-    size = diode.split(MODEL, 1)[1]
-    return "".join(line.split(MODEL, 1)[0] + MODEL + size if line.startswith("xpz z a VDD a ") else line
-                   for line in lines)
+def scaled_width(line, factor):
+    width = float(line.split(" w=", 1)[1].split()[0])
+    return line.replace(f" w={width:g} ", f" w={width * factor:g} ", 1)
+
+
+def p_copy_ratio(text):
+    copy = device_line(text, "xpz m a VDD a ")
+    return text.replace(copy, scaled_width(copy, 1.19))
 
 
 def p_copy_long(text):
-    lines = text.splitlines(keepends=True)
-    copy = next(line for line in lines if line.startswith("xpz z a VDD a "))
-    assert " l=0.5 " in copy, "the CDU's p-path copy is no longer 0.5 um long"
-    return text.replace(copy, copy.replace(" l=0.5 ", " l=1 "))
+    copy = device_line(text, "xpz m a VDD a ")
+    assert " l=0.2 " in copy, "the CDU's p-path copy is no longer 0.2 um long"
+    return text.replace(copy, copy.replace(" l=0.2 ", " l=0.5 "))
+
+
+def n_copy_ratio(text):
+    for prefix in ("xnz fz n VSS VSS ", "xnzc z n fz VSS "):
+        copy = device_line(text, prefix)
+        text = text.replace(copy, scaled_width(copy, 1.19))
+    return text
 
 
 FAULTS = {
     "ota_well_to_source": ("cells/ota.spice", wells_to_source, [
-        "Deliberate test bug: the n-wells of the OTA's input devices are tied to their",
-        "common source instead of their gate, so they lose the DTMOS threshold drop.",
-        "The filter must then miss its gain at the typical corner."]),
-    "cdu_p_copy_ratio": ("cells/cdu.spice", p_copy_at_diode_size, [
-        "Deliberate test bug: the CDU's output device on the p path is drawn at the",
-        "size of its diode, so the p path copies at 1 while the n path copies at 1.19.",
-        "The gain at f0 drops by about 1.5 dB."]),
+        "Deliberate test bug: the n-well of the OTA's input side (pair device and",
+        "degeneration half on z) is tied to the common source s1 instead of the gate,",
+        "so those devices lose the DTMOS threshold drop. The filter must then miss",
+        "its gain at the typical corner."]),
+    "cdu_p_copy_ratio": ("cells/cdu.spice", p_copy_ratio, [
+        "Deliberate test bug: the CDU's DTMOS copy on the p path is drawn 1.19 times",
+        "as wide as its diode, the ratio of an earlier plan, so the feedback through",
+        "p is 1.19 times too strong."]),
     "cdu_p_copy_length": ("cells/cdu.spice", p_copy_long, [
-        "Deliberate test bug: the CDU's output device on the p path is drawn 1 um long",
-        "instead of 0.5 um, so the p path copies at well under its diode's current",
-        "while the n path still copies at 1.19. The gain at f0 drops."]),
+        "Deliberate test bug: the CDU's DTMOS copy on the p path is drawn 0.5 um long",
+        "instead of 0.2 um, so it copies well under its diode's current."]),
+    "cdu_n_copy_ratio": ("cells/cdu.spice", n_copy_ratio, [
+        "Deliberate test bug: the CDU's lvt copy on the n path and its cascode are",
+        "drawn 1.19 times as wide as the diode's, so the input reaches z 1.19 times",
+        "too strong and the gain at f0 rises by about 1.5 dB."]),
 }
 
 

@@ -20,11 +20,12 @@ def main():
             cell, name = COPIES[device.group(1)]
             model, params = devices(ROOT / f"cells/{cell}.spice")[name]
             line = device.group(1) + device.group(2) + model + " " + " ".join(params)
-        pnp = re.match(r"(x\S+)_q (.* sky130_fd_pr__pnp_05v5_W0p68L0p68) m=", line)
+        pnp = re.match(r"(x\S+)_(qd?) (.* sky130_fd_pr__pnp_05v5_W0p68L0p68) m=", line)
         if pnp:
             cell, name = COPIES[pnp.group(1)]
-            area = dict(item.split("=") for item in devices(ROOT / f"cells/{cell}.spice")[name][1])["as"]
-            line = f"{pnp.group(1)}_q {pnp.group(2)} m={{{area}/0.4624}} mult={{{area}/0.4624}}"
+            sizes = dict(item.split("=") for item in devices(ROOT / f"cells/{cell}.spice")[name][1])
+            area = sizes["as" if pnp.group(2) == "q" else "ad"]
+            line = f"{pnp.group(1)}_{pnp.group(2)} {pnp.group(3)} m={{{area}/0.4624}} mult={{{area}/0.4624}}"
         lines.append(line)
     bench.write_text("\n".join(lines) + "\n")
 

@@ -7,14 +7,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # bench copy -> (cell, device)
 COPIES = {
-    "xpa": ("cdu", "xpa"), "xpz": ("cdu", "xpz"),
-    "xo1m": ("ota", "xm1m"), "xo1q": ("ota", "xm1q"),
-    "xo2m": ("ota", "xm2m"), "xo2q": ("ota", "xm2q"),
-    "xa1m": ("rgm", "xm1m"), "xa1c": ("rgm", "xm1c"),
-    "xa2m": ("rgm", "xm2m"), "xa2c": ("rgm", "xm2c"),
-    "xb1m": ("rgm", "xm1m"), "xb1c": ("rgm", "xm1c"),
-    "xb2m": ("rgm", "xm2m"), "xb2c": ("rgm", "xm2c"),
+    "xpa": ("cdu", "xpa"), "xpac": ("cdu", "xpac"), "xpz": ("cdu", "xpz"), "xpzc": ("cdu", "xpzc"),
+    "xo1": ("ota", "xm1"), "xo2": ("ota", "xm2"), "xoda": ("ota", "xmda"), "xodb": ("ota", "xmdb"),
+    "xa1": ("rgm", "xm1"), "xa2": ("rgm", "xm2"), "xada": ("rgm", "xmda"), "xadb": ("rgm", "xmdb"),
+    "xb1": ("rgm", "xm1"), "xb2": ("rgm", "xm2"), "xbda": ("rgm", "xmda"), "xbdb": ("rgm", "xmdb"),
 }
+
+# degeneration halves have a p+ end on each side's source node
+BOTH_ENDS = ["xoda", "xodb", "xada", "xadb", "xbda", "xbdb"]
 
 
 def devices(path):
@@ -34,10 +34,17 @@ def test_copies_match_cells():
         assert bench[copy] == original, f"{copy} differs from {cell}/{device}"
 
 
-def test_pnp_scaled_to_source_area():
+def pnp_pattern(name, area):
+    return rf"^{name} .* m={{{re.escape(area)}/0\.4624}} mult={{{re.escape(area)}/0\.4624}}$"
+
+
+def test_pnp_scaled_to_diffusion_area():
     text = (ROOT / "benches/dtmos.sp").read_text()
     bench = devices(ROOT / "benches/dtmos.sp")
     for copy in COPIES:
-        area = dict(item.split("=") for item in bench[copy][1])["as"]
-        pattern = rf"^{copy}_q .* m={{{re.escape(area)}/0\.4624}} mult={{{re.escape(area)}/0\.4624}}$"
-        assert re.search(pattern, text, re.MULTILINE), f"pnp of {copy} is not scaled to as={area}"
+        sizes = dict(item.split("=") for item in bench[copy][1])
+        assert re.search(pnp_pattern(f"{copy}_q", sizes["as"]), text, re.MULTILINE), \
+            f"pnp of {copy} is not scaled to as={sizes['as']}"
+        if copy in BOTH_ENDS:
+            assert re.search(pnp_pattern(f"{copy}_qd", sizes["ad"]), text, re.MULTILINE), \
+                f"drain-end pnp of {copy} is not scaled to ad={sizes['ad']}"
