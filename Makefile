@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cells layout run test signoff blocks
+.PHONY: setup cells layout run test signoff blocks crossings
 
 setup:
 	apt-get update -qq
@@ -49,10 +49,17 @@ signoff: layout
 	done
 
 # block benches that no row judges, at every corner
-BLOCK_BENCHES := noise_cdu noise_ota noise_rgm gout
+BLOCK_BENCHES := noise_cdu noise_ota noise_rgm gout headroom
 blocks:
 	@for bench in $(BLOCK_BENCHES); do \
 	  for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/rowan_biquad.toml $$bench --corner $$corner | grep "^$$bench " || exit 1; \
 	  done; \
 	done
+
+# the shortest benches at the crossings, outside CI; spec/table.md holds the results
+CROSSING_BENCHES := func gout gm_slope dtmos headroom
+CROSSINGS := ss_0c_1v0,ss_0c_1v2,ss_70c_1v0,ff_70c_1v0,ff_70c_1v2,ff_0c_1v0,ss_lowcap,ff_highcap
+crossings: layout
+	signoff sim crossings/rowan_biquad.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 --out build/crossings
+

@@ -162,3 +162,68 @@ so the units are now drawn with a contact over 10% of it, which removes most
 of that excess. The z channels were then widened to 3.4 um against 1.0 um for
 x, so that both nets carry about the same wiring per unit. At tt the
 extracted C1 is now 162.3 pF, C2 81.3 pF and C2/C1 0.5006.
+
+The drawing was made when C1 had 88 units on z and C2 44 on x. When the
+rewired loop exchanged the two (C1 = 80 pF on z, C2 = 160 pF on x), the same
+drawing was kept with the two nets' names exchanged, and the row now holds
+C1/C2.
+
+Rewired loop misses its noise row
+---------------------------------
+
+Moving the input to n and the DTMOS mirror into the feedback changed which
+devices weigh in the output noise, and the ``noise`` row (10 pA over
+0.5-150 Hz) has not been met since. Four versions were measured with the
+``noise`` bench at tt on the schematic, none of them committed:
+
+1. C1 = 160 pF on z and C2 = 80 pF on x, as before the rewire: 40.9 pA. The
+   OTA's noise reaches bp with a weight of about 0.5 through x.
+2. C1 and C2 exchanged (80 pF on z, 160 pF on x) and the RGMs at 40 nS:
+   19.4 pA.
+3. RGM a's fold diodes and copies at 1,920 um^2 each: 17.2 pA, but THD rose to
+   2.5% and the gain to +0.76 dB (next entry).
+4. Folded-cascode folds (lvt current sinks with common-gate devices): THD
+   1.05%, but 28 pA from the sinks' own bias chain.
+
+The committed circuit keeps simple mirror folds of 640 um^2 and reads
+17.5 pA at tt, 15.6 pA at ss_cold and 20.5 pA at ff_hot. By hand, the
+class-A output chain (I_OB near 3.7 nA through the fold diode and the op
+copy) gives about 6.5 pA on its own, the bias and trim chain about 9 pA and
+the OTA about 11 pA. The plan's 8.9 pA needs every current and both
+capacitors doubled, which takes the power near the 200 nW limit and the MIM
+area to twice its 0.21 mm^2. The row stays on the pending list with these
+figures.
+
+Large fold diodes distort op
+----------------------------
+
+RGM a's op is a copy of the fold diode on side 1. With 1,920 um^2 in the
+diode and its copy, the fold node's pole came down to a few hundred hertz,
+and because the diode's conductance follows its current, the pole moves
+over the signal period. The ``thd`` bench read 2.5% at tt, where the second
+harmonic dominated, and the gain at f0 rose to +0.76 dB from the extra lag.
+The folds went back to 640 um^2 (40/16 with a 120/1 self-cascode), which
+gives 1.4% and +0.4 dB.
+
+Self-cascoded lvt diodes need a wide top device
+-----------------------------------------------
+
+A self-cascoded lvt diode with its top device at L = 0.5 um did not act as
+one long device. nfet_01v8_lvt has a strong reverse short-channel effect at
+that length, so the top device's threshold sat above the long bottom
+device's, and the bottom device left saturation. The top device is now
+L = 1 um, with a W/L about 100 times the bottom device's (120/1 over 40/16),
+so it works deep in weak inversion and the bottom device stays saturated.
+
+GMIN across the pnp copies in the dtmos bench
+---------------------------------------------
+
+After the move to L = 0.2 um the ``dtmos`` bench still read 3.35% at tt and
+70 C, with the pnp collector current five times the source-well current and
+nearly proportional to the device width, whatever its V_SG. ngspice puts
+GMIN (1e-12 S) across every junction and multiplies it with the instance's
+m, so each pnp copy drew about 1 pA per volt of collector-base voltage per
+unit emitter. A single-device deck at 5 nA and 70 C showed the collector
+current falling from 42 pA to 8 pA (W = 60 um, L = 0.2 um) with GMIN at
+1e-16 S. The bench now sets GMIN to 1e-15 S, and reads 1.08% at tt, 1.37% at
+ss_cold and 1.00% at ff_hot, all at 70 C.

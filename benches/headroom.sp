@@ -1,0 +1,121 @@
+* headroom: drain-source voltage over 4 U_T of every device that must
+* saturate on z, x, p and bp, and of the tail cascodes, trimmed filter
+.include ../cells/cdta.spice
+.include ../cells/rowan_biquad.spice
+
+vvdd VDD 0 dc {vdd}
+btemp tmon 0 v=temper
+rtemp tmon 0 1meg
+
+* input at zero
+iin 0 iin dc 0 ac 1
+
+* input shunt, PTAT reference, code pins, macro and output load
+.include fixture.sp
+
+.control
+source benches/trim_search.sp
+
+* code on the pins at the corner's supply
+set code_value = $trim_code
+set code_level = $trim_corner_vdd
+source benches/code_pins.sp
+op
+
+* A saturated weak-inversion device needs about 4 U_T across it. The bottom
+* device of a self-cascode runs linear by design, so only its top device is
+* listed.
+let floor = 4*1.380649e-23*(v(tmon) + 273.15)/1.602177e-19
+let worst = 1
+let margin = v(xdut.z) - v(xdut.xcdta.xcdu.fz) - floor
+let shown = 1e3*margin
+echo "headroom: cdu_n_copy_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(VDD) - v(xdut.xcdta.xcdu.m) - floor
+let shown = 1e3*margin
+echo "headroom: cdu_p_copy $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(xdut.xcdta.xcdu.m) - v(xdut.z) - floor
+let shown = 1e3*margin
+echo "headroom: cdu_p_copy_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(xdut.z) - v(xdut.xra.fon) - floor
+let shown = 1e3*margin
+echo "headroom: ra_on_copy_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(xdut.xra.gon) - v(xdut.z) - floor
+let shown = 1e3*margin
+echo "headroom: ra_on_source_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(bp) - v(xdut.xra.fop) - floor
+let shown = 1e3*margin
+echo "headroom: ra_op_copy_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(xdut.x) - v(xdut.xcdta.xota.fxp) - floor
+let shown = 1e3*margin
+echo "headroom: ota_xp_copy_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(xdut.xcdta.xota.gxp) - v(xdut.x) - floor
+let shown = 1e3*margin
+echo "headroom: ota_xp_source_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(xdut.p) - v(xdut.xrb.fon) - floor
+let shown = 1e3*margin
+echo "headroom: rb_on_copy_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(xdut.xrb.gon) - v(xdut.p) - floor
+let shown = 1e3*margin
+echo "headroom: rb_on_source_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(xdut.xcdta.xota.t1) - v(xdut.xcdta.xota.s1) - floor
+let shown = 1e3*margin
+echo "headroom: ota_tail_1_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(xdut.xra.t1) - v(xdut.xra.s1) - floor
+let shown = 1e3*margin
+echo "headroom: ra_tail_1_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+let margin = v(xdut.xrb.t1) - v(xdut.xrb.s1) - floor
+let shown = 1e3*margin
+echo "headroom: rb_tail_1_cascode $&shown mV"
+if margin lt worst
+  let worst = margin
+end
+
+let worst_mv = 1e3*worst
+let z_v = v(xdut.z)
+let x_v = v(xdut.x)
+let p_v = v(xdut.p)
+let bp_v = v(bp)
+echo "trim_code = $trim_code"
+echo "z_v = $&z_v"
+echo "x_v = $&x_v"
+echo "p_v = $&p_v"
+echo "bp_v = $&bp_v"
+echo "headroom_mv = $&worst_mv"
+.endc
+.end
