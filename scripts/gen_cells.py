@@ -55,7 +55,7 @@ def trim():
             lines.append(fet(f"{out}_{switch}", f"ib_{out}", gate, f"{out}_{node}", "VSS",
                              "nfet_01v8", SWITCH_W, SWITCH_L))
         lines.append("")
-    lines += ["* estimated wire load", "cwref iref VSS 50f", "", ".ends trim"]
+    lines.append(".ends trim")
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,350 @@
+# trim: reference diode and four 5-bit output mirrors in one unit array
+
+# Array of 20 rows by 22 columns of units in a ring of dummies. The cells are
+# taken in pairs through the array's centre, so every leg of an even number
+# of units has its centroid there. The four single LSB units share the four
+# middle cells. The other legs fill the pairs from the centre outwards,
+# smallest first and the four outputs in turn, and the bases and the
+# reference diode share the outer rows. The last pairs are spare dummies.
+set rows 20
+set columns 22
+set pitch 9.0
+set length 8
+set outputs {ota ra rb cdu}
+set unit_width(ref) 2.5
+set unit_width(dummy) 2.5
+set unit_width(ota) 0.81
+set unit_width(ra) 2.5
+set unit_width(rb) 2.5
+set unit_width(cdu) 2.5
+
+# Every row has below it a substrate tap strip that also takes the sources,
+# then one metal2 track for each leg net in the row. Above the gates runs
+# the row's iref strip on metal1.
+set track_pitch 0.5
+set track_width 0.32
+set bus_pitch 1.0
+set switch_pitch 2.6
+
+proc um {value} {
+    format %.3fum $value
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# square contact of the given half side
+proc via {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc device {name x y width length} {
+    box position [um $x] [um [expr {$y - 0.13}]]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name \
+        w $width l $length nf 1 guard 0 topc 1 botc 0 full_metal 0
+}
+
+proc output_of {net} {
+    lindex [split $net _] 0
+}
+
+# placement order
+set pairs {}
+for {set row 0} {$row < $rows / 2} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend pairs [list [expr {abs(2 * $row - $rows + 1)}] \
+            [expr {abs(2 * $column - $columns + 1)}] $row $column]
+    }
+}
+set pairs [lsort -integer -index 0 [lsort -integer -index 1 $pairs]]
+
+set sequence {}
+for {set bit 1} {$bit < 5} {incr bit} {
+    for {set index 0} {$index < 1 << ($bit - 1)} {incr index} {
+        foreach output $outputs {
+            lappend sequence ${output}_n$bit
+        }
+    }
+}
+for {set index 0} {$index < 26} {incr index} {
+    lappend sequence ref ref ota_nb ra_nb rb_nb cdu_nb
+}
+
+for {set row -1} {$row <= $rows} {incr row} {
+    for {set column -1} {$column <= $columns} {incr column} {
+        set net($row,$column) dummy
+    }
+}
+set singles [list ota_n0 ra_n0 rb_n0 cdu_n0]
+foreach pair $pairs {
+    lassign $pair - - row column
+    set partner [list [expr {$rows - 1 - $row}] [expr {$columns - 1 - $column}]]
+    if {[llength $singles] > 0} {
+        set net($row,$column) [lindex $singles 0]
+        set net([join $partner ,]) [lindex $singles 1]
+        set singles [lrange $singles 2 end]
+    } elseif {[llength $sequence] > 0} {
+        set net($row,$column) [lindex $sequence 0]
+        set net([join $partner ,]) [lindex $sequence 0]
+        set sequence [lrange $sequence 1 end]
+    }
+}
+
+# pattern check
+set expected(ref) 104
+foreach output $outputs {
+    set expected(${output}_nb) 52
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set expected(${output}_n$bit) [expr {1 << $bit}]
+    }
+}
+foreach name [array names expected] {
+    set count($name) 0
+    set row_sum($name) 0
+    set column_sum($name) 0
+}
+for {set row 0} {$row < $rows} {incr row} {
+    set real {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set name $net($row,$column)
+        if {$name eq "dummy"} {
+            continue
+        }
+        lappend real $column
+        incr count($name)
+        incr row_sum($name) [expr {2 * $row - $rows + 1}]
+        incr column_sum($name) [expr {2 * $column - $columns + 1}]
+    }
+    if {[lindex $real end] - [lindex $real 0] + 1 != [llength $real]} {
+        error "trim: row $row has a dummy between its units"
+    }
+}
+foreach name [array names expected] {
+    if {$count($name) != $expected($name)} {
+        error "trim: $name has $count($name) units, not $expected($name)"
+    }
+    # offsets in half pitches; a single unit sits half a pitch off each axis
+    if {abs($row_sum($name)) > $count($name) || abs($column_sum($name)) > $count($name)} {
+        error "trim: the centroid of $name is off the array's centre"
+    }
+}
+
+file mkdir build/layout
+drc off
+load trim -silent
+box values 0 0 0 0
+
+# rows and their tracks
+set band_base 0.0
+set total_units 0
+set total_dummies 0
+for {set row -1} {$row <= $rows} {incr row} {
+    set tracks {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set name $net($row,$column)
+        if {$name ne "dummy" && $name ne "ref" && $name ni $tracks} {
+            lappend tracks $name
+        }
+    }
+    set tracks [lsort $tracks]
+    set base($row) $band_base
+    set diff($row) [expr {$band_base + 0.96 + $track_pitch * [llength $tracks]}]
+    set band_base [expr {$diff($row) + 3.8}]
+    foreach name $tracks {
+        set track_y($row,$name) [expr {$base($row) + 0.76 + $track_pitch * [lsearch $tracks $name]}]
+    }
+    set row_tracks($row) $tracks
+}
+set array_top [expr {$base($rows) + 0.41}]
+
+# buses left of the array: iref, then each leg net
+set bus_x(iref) -1.5
+set bus_index 1
+foreach output $outputs {
+    foreach leg {nb n0 n1 n2 n3 n4} {
+        set bus_x(${output}_$leg) [expr {-1.5 - $bus_index * $bus_pitch}]
+        incr bus_index
+    }
+}
+set switch_x [expr {-1.5 - $bus_index * $bus_pitch - 3.0}]
+set vss_x [expr {($columns + 1) * $pitch + $length + 0.58 + 0.6}]
+foreach name [array names bus_x] {
+    set bus_low($name) $array_top
+    set bus_high($name) 0.0
+}
+
+# units and their stubs
+for {set row -1} {$row <= $rows} {incr row} {
+    set y $diff($row)
+    set tap [expr {$base($row) + 0.205}]
+    for {set column -1} {$column <= $columns} {incr column} {
+        set name $net($row,$column)
+        set output [output_of $name]
+        set width $unit_width($output)
+        set x [expr {($column + 1) * $pitch}]
+        if {![info exists serial($name)]} {
+            set serial($name) 0
+        }
+        device ${name}_$serial($name) $x $y $width $length
+        incr serial($name)
+
+        # source down to the tap
+        set source [expr {$x + $length + 0.435}]
+        rect metal1 [expr {$source - 0.115}] [expr {$base($row) + 0.03}] [expr {$source + 0.115}] [expr {$y + 0.1}]
+        via mcon $source $tap 0.085
+
+        set top [expr {$y + $width}]
+        switch $output {
+            dummy {
+                incr total_dummies
+                rect metal1 [expr {$x + 0.145 - 0.115}] [expr {$base($row) + 0.03}] [expr {$x + 0.145 + 0.115}] [expr {$y + 0.1}]
+                via mcon [expr {$x + 0.145}] $tap 0.085
+                # gate to source
+                rect metal1 [expr {$x + $length}] [expr {$top - 0.2}] [expr {$x + $length + 0.55}] [expr {$top + 0.39}]
+            }
+            ref {
+                incr total_units
+                # diode: drain to gate
+                rect metal1 [expr {$x + 0.03}] [expr {$top - 0.2}] [expr {$x + 0.5}] [expr {$top + 0.39}]
+            }
+            default {
+                incr total_units
+                set track $track_y($row,$name)
+                rect metal1 [expr {$x + 0.015}] $track [expr {$x + 0.275}] [expr {$y + 0.1}]
+                via via1 [expr {$x + 0.145}] [expr {$track + $track_width / 2.0}] 0.13
+                if {$width < 2.5} {
+                    # narrow unit: gate up to the row's iref strip
+                    rect metal1 [expr {$x + 0.5}] [expr {$top + 0.16}] [expr {$x + $length + 0.08}] [expr {$y + 3.0}]
+                }
+            }
+        }
+    }
+
+    # tap strip
+    set tap_left [expr {$row == -1 ? $switch_x + 1.9 : -0.3}]
+    rect psd $tap_left $base($row) [expr {$vss_x + 1.0}] [expr {$base($row) + 0.41}]
+    rect psc [expr {$tap_left + 0.1}] [expr {$base($row) + 0.12}] [expr {$vss_x + 0.9}] [expr {$base($row) + 0.29}]
+    rect locali $tap_left [expr {$base($row) + 0.04}] [expr {$vss_x + 1.0}] [expr {$base($row) + 0.37}]
+    rect mcon [expr {$vss_x + 0.2}] [expr {$base($row) + 0.12}] [expr {$vss_x + 0.8}] [expr {$base($row) + 0.29}]
+
+    if {$row < 0 || $row >= $rows} {
+        continue
+    }
+
+    # tracks out to their buses
+    foreach name $row_tracks($row) {
+        set last 0
+        for {set column 0} {$column < $columns} {incr column} {
+            if {$net($row,$column) eq $name} {
+                set last $column
+            }
+        }
+        set track $track_y($row,$name)
+        set middle [expr {$track + $track_width / 2.0}]
+        rect metal2 [expr {$bus_x($name) - 0.2}] $track [expr {($last + 1) * $pitch + 0.6}] [expr {$track + $track_width}]
+        via via2 $bus_x($name) $middle 0.14
+        set bus_low($name) [expr {min($bus_low($name), $middle - 0.2)}]
+        set bus_high($name) [expr {max($bus_high($name), $middle + 0.2)}]
+    }
+
+    # iref strip over the gates, out to its bus above the dummy's gate
+    set first -1
+    for {set column 0} {$column < $columns} {incr column} {
+        if {$net($row,$column) ne "dummy"} {
+            if {$first < 0} {
+                set first $column
+            }
+            set last $column
+        }
+    }
+    rect metal1 [expr {($first + 1) * $pitch + 0.31}] [expr {$y + 2.66}] [expr {($last + 1) * $pitch + $length + 0.27}] [expr {$y + 3.4}]
+    rect metal1 [expr {$bus_x(iref) - 0.2}] [expr {$y + 3.07}] [expr {($first + 1) * $pitch + 1.0}] [expr {$y + 3.4}]
+    set middle [expr {$y + 3.235}]
+    via via1 $bus_x(iref) $middle 0.13
+    rect metal2 [expr {$bus_x(iref) - 0.225}] [expr {$middle - 0.165}] [expr {$bus_x(iref) + 0.225}] [expr {$middle + 0.165}]
+    via via2 $bus_x(iref) $middle 0.14
+    set bus_low(iref) [expr {min($bus_low(iref), $middle - 0.2)}]
+    set bus_high(iref) [expr {max($bus_high(iref), $middle + 0.2)}]
+}
+
+# leg switches, base first, each output's drains on one metal1 line
+set gate_bus(VDD) [expr {$switch_x - 2.5 - 5 * $bus_pitch}]
+for {set bit 0} {$bit < 5} {incr bit} {
+    set gate_bus(b$bit) [expr {$switch_x - 2.5 - $bit * $bus_pitch}]
+}
+set y 5.0
+foreach output $outputs {
+    set drain_low $y
+    foreach leg {nb n0 n1 n2 n3 n4} pin {VDD b0 b1 b2 b3 b4} {
+        device sw_${output}_$leg $switch_x $y 1 0.5
+        rect metal1 [expr {$switch_x - 1.2}] [expr {$y + 0.2}] [expr {$switch_x + 0.26}] [expr {$y + 0.8}]
+
+        # source up to metal4 and across to the leg's bus
+        set source [expr {$switch_x + 0.935}]
+        set middle [expr {$y + 0.5}]
+        rect metal1 [expr {$source - 0.13}] [expr {$middle - 0.2}] [expr {$source + 0.13}] [expr {$middle + 0.2}]
+        via via1 $source $middle 0.13
+        via metal2 $source $middle 0.2
+        via via2 $source $middle 0.14
+        via metal3 $source $middle 0.25
+        via via3 $source $middle 0.16
+        set name ${output}_$leg
+        rect metal4 [expr {$source - 0.2}] [expr {$middle - 0.2}] [expr {$bus_x($name) + 0.2}] [expr {$middle + 0.2}]
+        via via3 $bus_x($name) $middle 0.16
+        set bus_low($name) [expr {min($bus_low($name), $middle - 0.2)}]
+        set bus_high($name) [expr {max($bus_high($name), $middle + 0.2)}]
+
+        # gate out to its pin's bus
+        set gate [expr {$switch_x + 0.54}]
+        set middle [expr {$y + 1.4}]
+        rect metal1 [expr {$switch_x + 0.31}] [expr {$y + 1.16}] [expr {$switch_x + 0.77}] [expr {$y + 1.6}]
+        via via1 $gate $middle 0.13
+        rect metal2 [expr {$gate_bus($pin) - 0.2}] [expr {$middle - 0.16}] [expr {$gate + 0.16}] [expr {$middle + 0.16}]
+        via via2 $gate_bus($pin) $middle 0.14
+        lappend gate_rows($pin) $middle
+        set y [expr {$y + $switch_pitch}]
+    }
+    set drain_line($output) [list [expr {$switch_x - 1.2}] $drain_low [expr {$switch_x - 0.8}] [expr {$y - $switch_pitch + 1.0}]]
+    rect metal1 {*}$drain_line($output)
+    set y [expr {$y + 1.5}]
+}
+set switch_top $y
+
+# switch tap, down to the bottom tap strip
+rect psd [expr {$switch_x + 1.9}] 0 [expr {$switch_x + 2.31}] $switch_top
+rect psc [expr {$switch_x + 2.02}] 0.1 [expr {$switch_x + 2.19}] [expr {$switch_top - 0.1}]
+rect locali [expr {$switch_x + 1.94}] 0 [expr {$switch_x + 2.27}] $switch_top
+
+# buses
+foreach name [array names bus_x] {
+    rect metal3 [expr {$bus_x($name) - 0.2}] $bus_low($name) [expr {$bus_x($name) + 0.2}] $bus_high($name)
+}
+foreach name [array names gate_bus] {
+    set rows_used [lsort -real $gate_rows($name)]
+    set gate_bus_area($name) [list [expr {$gate_bus($name) - 0.2}] [expr {[lindex $rows_used 0] - 0.2}] \
+        [expr {$gate_bus($name) + 0.2}] [expr {[lindex $rows_used end] + 0.2}]]
+    rect metal3 {*}$gate_bus_area($name)
+}
+rect metal1 $vss_x 0 [expr {$vss_x + 1.0}] $array_top
+
+# ports
+foreach name [array names gate_bus] {
+    box values {*}[lmap value $gate_bus_area($name) {um $value}]
+    label $name c metal3
+}
+foreach output $outputs {
+    box values {*}[lmap value $drain_line($output) {um $value}]
+    label ib_$output c metal1
+}
+box values [um [expr {$bus_x(iref) - 0.2}]] [um $bus_low(iref)] [um [expr {$bus_x(iref) + 0.2}]] [um $bus_high(iref)]
+label iref c metal3
+box values [um $vss_x] [um 0] [um [expr {$vss_x + 1.0}]] [um $array_top]
+label VSS c metal1
+
+select top cell
+puts "trim: $total_units units, $total_dummies dummies, 24 switches,\
+    [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
+gds write build/layout/trim.gds
+quit -noprompt
