@@ -52,9 +52,7 @@ foreach output ota ra rb cdu
   let error = 100*vecmax(abs(steps - lsb))/lsb
   let share = 100*lsb/current[13]
   let i13_na = 1e9*current[13]
-  echo "$output""_i13_na = $&i13_na"
-  echo "$output""_step_err_pct = $&error"
-  echo "$output""_lsb_pct = $&share"
+  echo "trim: ib_$output code 13 $&i13_na nA, step error $&error %, LSB $&share %"
   if error gt step_err_pct
     let step_err_pct = error
   end
