@@ -32,7 +32,7 @@ iin 0 iin dc 0 ac 1
 vpa_g pa_g 0 0
 vpa_s pa_s 0 0
 vpa_d pa_d 0 0
-xpa pa_d pa_g pa_s pa_g sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
+xpa pa_d pa_g pa_s pa_g sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xpa_q pa_c pa_g pa_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={8.7/0.4624} mult={8.7/0.4624}
 vpa_c pa_c 0 0
 vpac_g pac_g 0 0
@@ -44,7 +44,7 @@ vpac_c pac_c 0 0
 vpz_g pz_g 0 0
 vpz_s pz_s 0 0
 vpz_d pz_d 0 0
-xpz pz_d pz_g pz_s pz_g sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
+xpz pz_d pz_g pz_s pz_g sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xpz_q pz_c pz_g pz_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={8.7/0.4624} mult={8.7/0.4624}
 vpz_c pz_c 0 0
 vpzc_g pzc_g 0 0

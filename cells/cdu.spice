@@ -31,16 +31,9 @@ xna fa p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=16 as=8.7 ad=8.7 ps=60.58 pd
 xnac c p fa VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=1 as=26.1 ad=26.1 ps=180.58 pd=180.58
 
 * DTMOS mirror, cascoded; one well on net a, one on net c
-xpa a a VDD a sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
+xpa a a VDD a sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xpac c c a c sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
-xpz m a VDD a sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
+xpz m a VDD a sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xpzc z c m c sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=2 as=8.7 ad=17.4 ps=60.58 pd=121.16
-
-* estimated wire loads
-cwa a VSS 5f
-cwc c VSS 5f
-cwp p VSS 10f
-cwn n VSS 10f
-cwr vref VSS 20f
 
 .ends cdu
