@@ -9,6 +9,63 @@ from plain ngspice runs of the cells at tt), made on the circuit as it stood
 just before the fix in the commit history, unless the entry names a whole
 run and its commit.
 
+Budget of the rewired loop
+--------------------------
+
+This is the paper budget that the rewired loop was sized against, at tt,
+27 C and code 14 unless stated. Currents follow from the trim outputs
+(5 nA x unit/4 x (52 + code)/65, PTAT) and the bias mirror ratios in the
+cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Supply current
+     - Where it goes
+   * - trim and reference
+     - 16 nA
+     - 5 nA reference and the four trimmed outputs
+   * - CDU
+     - 20 nA
+     - p and n bias copies (4.7 nA each), vref copy, DTMOS mirror (two
+       4.7 nA branches)
+   * - OTA
+     - 23 nA
+     - two 7.2 nA tails, 7.2 nA xp source, quarter-size xn copy
+   * - RGM a
+     - 16 nA
+     - two 4 nA tails, 4 nA on source, 4 nA op sunk from the load
+   * - RGM b
+     - 16 nA
+     - as RGM a, its op into a diode at VDD
+   * - total
+     - 91 nA
+     - 100 nW at 1.1 V, under the 200 nW limit
+
+The ``power`` bench reads 93 nW at tt on the schematic. Noise is the
+budget that does not close (entry above): the output chain, the bias and
+trim chain and the OTA come by hand to about 6.5, 9 and 11 pA, 15.6 pA in
+quadrature. The ``noise`` bench reads 17.5 pA at tt and 15.6 pA at ss_cold,
+where the search selects code 26 or 27.
+
+The gain at f0 rests on alpha_n (the n-path copy, 480 um^2 a device) and on
+RGM a's op over on (two folds and their copies, 640 um^2 a device). With
+A_VT = 5.46 mV um and n U_T near 30 mV, these give sigmas of about 1.2% and
+1.4%, 1.9% together, so the mismatch spread is about 0.5 dB at 3 sigma before
+any systematic term.
+
+The loop's excess phase is the sum of f0/f_p over the fold poles of the OTA
+and RGM b and the p path. In weak inversion a gate loads its node with about
+a quarter of Cox W L, so each 640 um^2 fold with its copy is near 2.4 pF
+against 120 to 210 nS of diode conductance. By hand the sum is 0.005 (OTA),
+0.01 (RGM b) and 0.006 (p path), about 0.02, the plan's limit. The lag that
+remains, with RGM a's own fold, shows as +0.4 dB and Q = 0.96 at tt.
+
+Headroom is shown by the ``headroom`` bench, which prints every device that
+must saturate on z, x, p and bp and the tail cascodes against 4 U_T. The
+results at the crossings are in the crossings table below.
+
 DTMOS source-well current larger than the drain current
 -------------------------------------------------------
 

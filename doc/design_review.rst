@@ -130,3 +130,147 @@ fix taken (or the reason for none) and the test or run that covers it now.
      - minor
      - The noise bench reads the diode current through vsense
      - noise
+
+Second round: the rewired loop
+------------------------------
+
+The first build was measured on the kit and the revised plan was read
+against those figures. The cases below are that round's findings (S1 to S11
+and the moderate cases), and the fix that the rewired circuit takes for
+each. "Open" again means the covering row is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - S1 DTMOS pnp missing from the netlists
+     - With the kit's pnp beside every DTMOS device at L = 0.5 um, the
+       trimmed filter ran out of code at ss, and at 70 C f0 fell by 20 to
+       42% with gain -2.2 to -4.3 dB
+     - serious
+     - Signal-path DTMOS at L = 0.2 um only. The pnp stays out of the cells
+       (LVS would want a device the layout lacks) and the ``dtmos`` bench
+       places it beside a copy of every DTMOS device at the filter's
+       operating point, one pnp for each p+ diffusion on a source node
+     - row dtmos_leak at 70 C, every corner (``dtmos``), f0_drift,
+       drift_gain, drift_q
+   * - S2 the first fix for S1 was infeasible
+     - L = 0.15 um at W*L = 150 um^2 cannot carry 5 nA at any V_SG at ff
+       and 70 C
+     - serious
+     - L = 0.2 um, diode-connected DTMOS kept above 150 mV of V_SG, and the
+       ratios that set the gain at f0 matched in long lvt mirrors
+     - gain_mismatch, function_corners, ``make crossings``
+   * - S3 gain and Q at the crossings
+     - Trimmed at 27 C and 1.1 V, -3.07 dB and Q = 0.70 at ss, 70 C,
+       1.0 V; +1.91 dB at ff, 0 C, 1.2 V
+     - serious
+     - The project's rows drift_gain and drift_q over 0, 27 and 70 C and
+       1.0 and 1.2 V at every corner, and the rewire below
+     - drift_gain, drift_q (``drift``), ``make crossings``
+   * - S4 output conductance at every corner
+     - g_z + g_x at 17, 11 and 39% of gmR, from DTMOS drains on z and x
+     - serious
+     - No DTMOS drain on z, x or bp but the p path's cascode. Pair drains
+       fold into self-cascoded lvt diodes and return through long
+       self-cascoded lvt copies, with their DC from long self-cascoded
+       pfet sources
+     - output_conductance at 0, 27 and 70 C (``gout``), function_corners,
+       gain_mismatch
+   * - S5 gain ratio through a DTMOS mirror
+     - With the input at p the DTMOS mirror's ratio was the gain at f0, and
+       its copy's V_SD followed VDD
+     - serious
+     - The input enters at n and reaches z through one lvt copy (alpha_n
+       = 1). RGM b's on feeds p, and bp is RGM a's op copy. The DTMOS
+       mirror sits in the feedback, cascoded, its copy at its diode's V_SD
+     - gain_mismatch, q_mismatch, trim_mismatch, drift_gain, drift_q
+   * - S6 flicker left out of the areas
+     - Copies sized by the diode rule break the noise row at ss_cold
+     - serious
+     - Fold diodes and copies at 640 um^2 of lvt, the n-path copy at
+       480 um^2. Larger folds lowered the noise only a little and
+       distorted op (design notes)
+     - noise at every corner. Open (17.5 pA at tt), gate_area open
+   * - S7 long lvt legs cost 5% of gmR each
+     - V_A of about 5 V against I_T/gmR of 0.32 V
+     - serious
+     - Every leg on z and x cascoded. z and x sit at vref, the level of the
+       CDU's narrow lvt vref diode, which is not the level of p and n
+     - output_conductance at 0, 27 and 70 C, ``headroom`` in ``make
+       blocks`` and ``make crossings``
+   * - S8 bp copy drain follows VDD and the load
+     - op/on rose 3.5 to 11% with bp at VDD - V_SG(load)
+     - serious
+     - RGM a's op copy is self-cascoded like its fold diode, so the long
+       bottom device's drain sits near the diode's whatever bp does. Every
+       bench loads bp with a diode-connected pfet_01v8 at VDD read through
+       a zero-volt source
+     - drift_gain, supply_tone, function_corners
+   * - S9 output DC follows the trim
+     - I_OB at code 0 and 0 C under 1.2 times the 2.24 nA peak
+     - serious
+     - I_OB is RGM a's side current. By hand from the bias ratios it is
+       about 4 nA at code 14 and 27 C and 2.9 nA at code 0 and 0 C, 1.3
+       times the peak
+     - noise and thd at ss_cold, power
+   * - S10 excess phase raises gain and Q
+     - A lag phi multiplies gain and Q by 1/(1 - Q phi)
+     - serious
+     - The fold poles were counted by hand (design notes, budget of the
+       rewired loop). The lag that remains shows as about +0.4 dB and
+       Q = 0.96 at tt
+     - function_corners, drift_gain, drift_q. model_f0 open
+   * - S11 lvt mirror areas too small
+     - A 1:1 mirror of 120 um^2 devices has 2.35% sigma
+     - serious
+     - alpha_n devices at 480 um^2, RGM a's folds and copies at 640 um^2
+     - gain_mismatch
+   * - Planted fault without a figure
+     - ota_well_to_source left no peak, so its row gave no value
+     - moderate
+     - ``peak.sp`` reports the largest point of a response with no interior
+       peak, with the -3 dB points clamped to the sweep
+     - the fault's own row, ``test_measure.py``
+   * - Thin margins
+     - THD 1.98% at ff_hot, supply tone 47.1 pA at ss_cold
+     - moderate
+     - Rows with less than 10% margin are named in the README's results
+       table with the reason
+     - thd, supply_tone, f0_drift
+   * - Housekeeping
+     - Spare trim leg on a floating net, fixture copied into twelve
+       benches, single wide trim legs
+     - moderate
+     - Spare leg removed, one included fixture (``benches/fixture.sp``),
+       trim legs of repeated unit devices, drawn as a common-centroid array
+     - ``test_fixture.py``, trim's own row step_error, trim_reach
+   * - pnp share of the leak
+     - A draft took the pnp for most of the leak
+     - moderate
+     - ngspice scales GMIN with the pnp copies' m, which gave them a false
+       collector current; the ``dtmos`` bench runs at GMIN = 1e-15 S
+       (design notes)
+     - dtmos_leak
+   * - Binned against continuous models
+     - The binned library's ss and ff differ from the models the rows use
+     - moderate
+     - Every device figure from the continuous models that ``signoff``
+       loads
+     - ``make crossings``
+   * - L window drifting to 0.25 um
+     - At 0.25 um the ss leak at 70 C is 1.95%
+     - moderate
+     - Every signal-path DTMOS at L = 0.2 um
+     - dtmos_leak
+   * - Crossings not visited
+     - ff at 70 C and 1.0 V has the least V_SG and saturation margin
+     - moderate
+     - ``make crossings`` runs func, gout, gm_slope, dtmos and headroom at
+       eight crossings, results in the design notes
+     - ``make crossings``
