@@ -16,9 +16,10 @@ xt2c s2 ib t2 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 as=116 ad=116 ps=800.58 pd=8
 * pair, one well on each gate net
 xm1 d1 z s1 z sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=2 as=58 ad=116 ps=400.58 pd=801.16
 xm2 d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=2 as=58 ad=116 ps=400.58 pd=801.16
-* degeneration halves; both ends are strips shared with the pair
-xmda s1 z s2 z sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=29 ad=29 ps=200.29 pd=200.29
-xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=29 ad=29 ps=200.29 pd=200.29
+* degeneration halves, each in the well of its gate net, so neither end is
+* shared with the pair
+xmda s1 z s2 z sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=58 ad=58 ps=400.58 pd=400.58
+xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=58 ad=58 ps=400.58 pd=400.58
 
 * fold diodes
 xn1 e1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58
@@ -35,11 +36,5 @@ xpxpc xp ib gxp VDD sky130_fd_pr__pfet_01v8 w=400 l=1 as=116 ad=116 ps=800.58 pd
 * xn: quarter-size side-2 copy
 xnxn fxn d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=16 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xnxnc xn d2 fxn VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
-
-* estimated wire loads
-cw1 s1 VSS 5f
-cw2 s2 VSS 5f
-cwd1 d1 VSS 5f
-cwd2 d2 VSS 5f
 
 .ends ota

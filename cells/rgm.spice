@@ -19,9 +19,10 @@ xt2c s2 ib t2 VDD sky130_fd_pr__pfet_01v8 w=200 l=1 as=58 ad=58 ps=400.58 pd=400
 * pair, one well on each gate net
 xm1 d1 in s1 in sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
 xm2 d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
-* degeneration halves; both ends are strips shared with the pair
-xmda s1 in s2 in sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
-xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
+* degeneration halves, each in the well of its gate net, so neither end is
+* shared with the pair
+xmda s1 in s2 in sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=34.8 ad=34.8 ps=240.58 pd=240.58
+xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=34.8 ad=34.8 ps=240.58 pd=240.58
 
 * fold diodes; more area lowers their flicker but the diode pole then distorts op
 xn1 e1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58
@@ -38,11 +39,5 @@ xponc on ib gon VDD sky130_fd_pr__pfet_01v8 w=200 l=1 as=58 ad=58 ps=400.58 pd=4
 * op: side-1 copy
 xnop fop d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xnopc op d1 fop VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
-
-* estimated wire loads
-cw1 s1 VSS 5f
-cw2 s2 VSS 5f
-cwd1 d1 VSS 5f
-cwd2 d2 VSS 5f
 
 .ends rgm
