@@ -58,19 +58,19 @@ vpzc_c pzc_c 0 0
 vo1_g o1_g 0 0
 vo1_s o1_s 0 0
 vo1_d o1_d 0 0
-xo1 o1_d o1_g o1_s o1_g sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=2 as=58 ad=116 ps=400.58 pd=801.16
+xo1 o1_d o1_g o1_s o1_g sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=4 as=58 ad=87 ps=401.16 pd=601.74
 xo1_q o1_c o1_g o1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={58/0.4624} mult={58/0.4624}
 vo1_c o1_c 0 0
 vo2_g o2_g 0 0
 vo2_s o2_s 0 0
 vo2_d o2_d 0 0
-xo2 o2_d o2_g o2_s o2_g sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=2 as=58 ad=116 ps=400.58 pd=801.16
+xo2 o2_d o2_g o2_s o2_g sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=4 as=58 ad=87 ps=401.16 pd=601.74
 xo2_q o2_c o2_g o2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={58/0.4624} mult={58/0.4624}
 vo2_c o2_c 0 0
 voda_g oda_g 0 0
 voda_s oda_s 0 0
 voda_d oda_d 0 0
-xoda oda_d oda_g oda_s oda_g sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=29 ad=29 ps=200.29 pd=200.29
+xoda oda_d oda_g oda_s oda_g sky130_fd_pr__pfet_01v8 w=200 l=0.2 nf=2 as=29 ad=29 ps=200.58 pd=200.58
 xoda_q oda_c oda_g oda_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
 voda_c oda_c 0 0
 xoda_qd oda_cd oda_g oda_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
@@ -78,7 +78,7 @@ voda_cd oda_cd 0 0
 vodb_g odb_g 0 0
 vodb_s odb_s 0 0
 vodb_d odb_d 0 0
-xodb odb_d odb_g odb_s odb_g sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=29 ad=29 ps=200.29 pd=200.29
+xodb odb_d odb_g odb_s odb_g sky130_fd_pr__pfet_01v8 w=200 l=0.2 nf=2 as=29 ad=29 ps=200.58 pd=200.58
 xodb_q odb_c odb_g odb_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
 vodb_c odb_c 0 0
 xodb_qd odb_cd odb_g odb_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
@@ -88,19 +88,19 @@ vodb_cd odb_cd 0 0
 va1_g a1_g 0 0
 va1_s a1_s 0 0
 va1_d a1_d 0 0
-xa1 a1_d a1_g a1_s a1_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
+xa1 a1_d a1_g a1_s a1_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=4 as=34.8 ad=52.2 ps=241.16 pd=361.74
 xa1_q a1_c a1_g a1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={34.8/0.4624} mult={34.8/0.4624}
 va1_c a1_c 0 0
 va2_g a2_g 0 0
 va2_s a2_s 0 0
 va2_d a2_d 0 0
-xa2 a2_d a2_g a2_s a2_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
+xa2 a2_d a2_g a2_s a2_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=4 as=34.8 ad=52.2 ps=241.16 pd=361.74
 xa2_q a2_c a2_g a2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={34.8/0.4624} mult={34.8/0.4624}
 va2_c a2_c 0 0
 vada_g ada_g 0 0
 vada_s ada_s 0 0
 vada_d ada_d 0 0
-xada ada_d ada_g ada_s ada_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
+xada ada_d ada_g ada_s ada_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=2 as=17.4 ad=17.4 ps=120.58 pd=120.58
 xada_q ada_c ada_g ada_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
 vada_c ada_c 0 0
 xada_qd ada_cd ada_g ada_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
@@ -108,7 +108,7 @@ vada_cd ada_cd 0 0
 vadb_g adb_g 0 0
 vadb_s adb_s 0 0
 vadb_d adb_d 0 0
-xadb adb_d adb_g adb_s adb_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
+xadb adb_d adb_g adb_s adb_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=2 as=17.4 ad=17.4 ps=120.58 pd=120.58
 xadb_q adb_c adb_g adb_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
 vadb_c adb_c 0 0
 xadb_qd adb_cd adb_g adb_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
@@ -118,19 +118,19 @@ vadb_cd adb_cd 0 0
 vb1_g b1_g 0 0
 vb1_s b1_s 0 0
 vb1_d b1_d 0 0
-xb1 b1_d b1_g b1_s b1_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
+xb1 b1_d b1_g b1_s b1_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=4 as=34.8 ad=52.2 ps=241.16 pd=361.74
 xb1_q b1_c b1_g b1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={34.8/0.4624} mult={34.8/0.4624}
 vb1_c b1_c 0 0
 vb2_g b2_g 0 0
 vb2_s b2_s 0 0
 vb2_d b2_d 0 0
-xb2 b2_d b2_g b2_s b2_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=2 as=34.8 ad=69.6 ps=240.58 pd=481.16
+xb2 b2_d b2_g b2_s b2_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=4 as=34.8 ad=52.2 ps=241.16 pd=361.74
 xb2_q b2_c b2_g b2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={34.8/0.4624} mult={34.8/0.4624}
 vb2_c b2_c 0 0
 vbda_g bda_g 0 0
 vbda_s bda_s 0 0
 vbda_d bda_d 0 0
-xbda bda_d bda_g bda_s bda_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
+xbda bda_d bda_g bda_s bda_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=2 as=17.4 ad=17.4 ps=120.58 pd=120.58
 xbda_q bda_c bda_g bda_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
 vbda_c bda_c 0 0
 xbda_qd bda_cd bda_g bda_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
@@ -138,7 +138,7 @@ vbda_cd bda_cd 0 0
 vbdb_g bdb_g 0 0
 vbdb_s bdb_s 0 0
 vbdb_d bdb_d 0 0
-xbdb bdb_d bdb_g bdb_s bdb_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 as=17.4 ad=17.4 ps=120.29 pd=120.29
+xbdb bdb_d bdb_g bdb_s bdb_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=2 as=17.4 ad=17.4 ps=120.58 pd=120.58
 xbdb_q bdb_c bdb_g bdb_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
 vbdb_c bdb_c 0 0
 xbdb_qd bdb_cd bdb_g bdb_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}

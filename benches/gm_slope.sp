@@ -1,40 +1,45 @@
 * gm_slope: d ln gm/d ln I of the OTA and RGM over the code range
 
 vvdd VDD 0 dc {vdd}
-vvref vref 0 dc 0.3
+btemp tmon 0 v=temper
+rtemp tmon 0 1meg
 
-* rgm, in driven, both outputs held at vref potential
+* vref from a CDU at code 13, as the macro makes it; every driven or held
+* node follows it through a unity buffer, as z and x do in the macro
+xlevel VDD 0 lp ln lz vref iblevel cdu
+biblevel iblevel 0 i = 5n*2.5/4*(temper + 273.15)/300.15
+evz lz 0 vref 0 1
+evr vr 0 vref 0 1
+
+* rgm, in driven, on held at z's level, op into the bench load
 xrgm VDD 0 inr vref opr onr ibr rgm
-vinr inr 0 dc 0.3 ac 1
-vopr opr 0 dc 0.3
-vonr onr 0 dc 0.3
-ibr ibr 0 dc {5n*2.5/4}
+vinr inr vr dc 0 ac 1
+vonr onr vr dc 0
+vopr opr oprl dc 0
+xloadr oprl oprl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* trim output at the code set by vcode, (52 + code)/65 of its code-13 current
+vcode code 0 dc 1
+bibr ibr 0 i = v(code)*5n*2.5/4*(temper + 273.15)/300.15
 
-* ota, z driven, both outputs held at vref potential
+* ota, z driven, xp held at x's level, xn into its diode
 xota VDD 0 zo vref xpo xno ibo ota
-vzo zo 0 dc 0.3 ac 1
-vxpo xpo 0 dc 0.3
-vxno xno 0 dc 0.3
-ibo ibo 0 dc {5n*0.81/4}
+vzo zo vr dc 0 ac 1
+vxpo xpo vr dc 0
+xdxno xno xno VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+bibo ibo 0 i = v(code)*5n*2.5/4*(temper + 273.15)/300.15
 
 .control
-* the trim's currents at code 13, pulled out of each ib pin
-let rgm_i13 = 5n*2.5/4
-let ota_i13 = 5n*0.81/4
 compose codes values 0 4 8 13 18 22 26 31
 let points = length(codes)
-let rgm_bias = rgm_i13*(52 + codes)/65
-let ota_bias = ota_i13*(52 + codes)/65
+let scales = (52 + codes)/65
 let ota_gm = vector(points)
 let rgm_op_gm = vector(points)
 let rgm_on_gm = vector(points)
 
 let k = 0
 while k lt points
-  let ib_rgm = rgm_bias[k]
-  let ib_ota = ota_bias[k]
-  alter ibr dc = $&ib_rgm
-  alter ibo dc = $&ib_ota
+  let scale = scales[k]
+  alter vcode dc = $&scale
   ac lin 1 1 1
   let ota_gm[k] = real(i(vxpo))
   let rgm_op_gm[k] = real(i(vopr))
@@ -44,7 +49,7 @@ while k lt points
 end
 
 * local slopes between neighbouring codes
-let dlni = ln(rgm_bias[1,points-1]) - ln(rgm_bias[0,points-2])
+let dlni = ln(scales[1,points-1]) - ln(scales[0,points-2])
 let ota_slope = vecmin((ln(ota_gm[1,points-1]) - ln(ota_gm[0,points-2]))/dlni)
 let rgm_op_slope = vecmin((ln(rgm_op_gm[1,points-1]) - ln(rgm_op_gm[0,points-2]))/dlni)
 let rgm_on_slope = vecmin((ln(rgm_on_gm[1,points-1]) - ln(rgm_on_gm[0,points-2]))/dlni)

@@ -17,14 +17,14 @@ vzc zc vr dc 0 ac 1
 
 * ota, z driven with xp held
 xotaz VDD 0 zo vr xpo xno ibo ota
-bibo ibo 0 i = 5n*0.81/4*(temper + 273.15)/300.15
+bibo ibo 0 i = 5n*2.5/4*(temper + 273.15)/300.15
 vzo zo vr dc 0 ac 1
 vxpo xpo vr dc 0
 xdxno xno xno VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * ota, xp driven with z held
 xotax VDD 0 zx vr xpx xnx ibx ota
-bibx ibx 0 i = 5n*0.81/4*(temper + 273.15)/300.15
+bibx ibx 0 i = 5n*2.5/4*(temper + 273.15)/300.15
 vzx zx vr dc 0
 vxpx xpx vr dc 0 ac 1
 xdxnx xnx xnx VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -1,8 +1,8 @@
 * noise_ota: output noise current of the OTA at xp
 vvdd VDD 0 dc {vdd}
 
-* bias at code 13, 5 nA x unit/4 x (52 + code)/65 for a trim unit of 0.81 um
-iib ib 0 dc {5n*0.81/4}
+* bias at code 13, 5 nA x unit/4 x (52 + code)/65 for a trim unit of 2.5 um
+iib ib 0 dc {5n*2.5/4}
 
 * vref level from a CDU at code 13, as the macro makes it
 xlevel VDD 0 lp ln lz rep iblevel cdu

@@ -4,9 +4,10 @@ vvdd VDD 0 dc {vdd}
 * bias at code 13, 5 nA x unit/4 x (52 + code)/65 for a trim unit of 2.5 um
 iib ib 0 dc {5n*2.5/4}
 
-* vref level from a copy of the CDU's vref diode at two units of ib_cdu
-irep 0 rep dc {2*5n*2.5/4}
-xrep rep rep 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* vref level from a copy of the CDU's vref diode, which takes a quarter of
+* ib_cdu through its 8/32 bias copy
+brep 0 rep i = 5n*2.5/4/4*(temper + 273.15)/300.15
+xrep rep rep 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * op level from a copy of the macro's output load at one tail current
 iload load 0 dc {5n*2.5/4*82/64}

@@ -7,19 +7,19 @@
 .subckt ota VDD VSS z vref xp xn ib
 
 * bias diode and self-cascoded copies
-xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=13.4 l=16 as=3.886 ad=3.886 ps=27.38 pd=27.38
+xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=41.36 l=16 as=11.994 ad=11.994 ps=83.3 pd=83.3
 xt1 t1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 as=27.84 ad=27.84 ps=192.58 pd=192.58
 xt1c s1 ib t1 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 as=116 ad=116 ps=800.58 pd=800.58
 xt2 t2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 as=27.84 ad=27.84 ps=192.58 pd=192.58
 xt2c s2 ib t2 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 as=116 ad=116 ps=800.58 pd=800.58
 
-* pair, one well on each gate net
-xm1 d1 z s1 z sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=2 as=58 ad=116 ps=400.58 pd=801.16
-xm2 d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=2 as=58 ad=116 ps=400.58 pd=801.16
-* degeneration halves, each in the well of its gate net, so neither end is
-* shared with the pair
-xmda s1 z s2 z sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=58 ad=58 ps=400.58 pd=400.58
-xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=200 l=0.2 as=58 ad=58 ps=400.58 pd=400.58
+* pair and degeneration halves, one well on each gate net. Each half is drawn
+* between two source strips of the pair device in its well, so every strip on
+* s1 and s2 faces gates on both long edges and none faces the field.
+xm1 d1 z s1 z sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=4 as=58 ad=87 ps=401.16 pd=601.74
+xm2 d2 vref s2 vref sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=4 as=58 ad=87 ps=401.16 pd=601.74
+xmda s1 z s2 z sky130_fd_pr__pfet_01v8 w=200 l=0.2 nf=2 as=29 ad=29 ps=200.58 pd=200.58
+xmdb s1 vref s2 vref sky130_fd_pr__pfet_01v8 w=200 l=0.2 nf=2 as=29 ad=29 ps=200.58 pd=200.58
 
 * fold diodes
 xn1 e1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58

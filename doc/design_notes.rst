@@ -56,11 +56,16 @@ A_VT = 5.46 mV um and n U_T near 30 mV, these give sigmas of about 1.2% and
 any systematic term.
 
 The loop's excess phase is the sum of f0/f_p over the fold poles of the OTA
-and RGM b and the p path. In weak inversion a gate loads its node with about
-a quarter of Cox W L, so each 640 um^2 fold with its copy is near 2.4 pF
-against 120 to 210 nS of diode conductance. By hand the sum is 0.005 (OTA),
-0.01 (RGM b) and 0.006 (p path), about 0.02, the plan's limit. The lag that
-remains, with RGM a's own fold, shows as +0.4 dB and Q = 0.96 at tt.
+and RGM b and the p path. The first estimate took a quarter of Cox W L for
+each gate in weak inversion and came to about 0.02, the plan's limit. A
+review of the rewired structure (design review, last table) read each
+block's phase at 75 Hz at the trimmed code with a bench of its own, not part
+of the project, and found 0.050 rad at tt, 0.054
+at ff_hot and 0.046 at ss_cold, with RGM b's fold the largest part (1.2 to
+1.3 deg). By 1/(1 - Q phi) that raises the gain by about 0.4 dB and Q by 5%,
+which is what the benches read (+0.4 dB, Q = 0.96 at tt). The budget is
+over, and the gain rows carry it: the mismatch run's worst gain is +0.83 dB
+at ff_hot against the 1 dB limit.
 
 Headroom is shown by the ``headroom`` bench, which prints every device that
 must saturate on z, x, p and bp and the tail cascodes against 4 U_T. The
@@ -284,3 +289,47 @@ unit emitter. A single-device deck at 5 nA and 70 C showed the collector
 current falling from 42 pA to 8 pA (W = 60 um, L = 0.2 um) with GMIN at
 1e-16 S. The bench now sets GMIN to 1e-15 S, and reads 1.08% at tt, 1.37% at
 ss_cold and 1.00% at ff_hot, all at 70 C.
+
+Degeneration strips facing the field
+------------------------------------
+
+The schematic first gave each degeneration half the junctions of strips
+shared with the pair (as = 0.145 um^2 and ps = 1 um per um of width). With
+one n-well per gate net that can't be drawn, because each half sits in the
+well of its own gate and its s2 end can't share a strip with the pair device
+in the other well. The first drawing of ``rgm`` and ``ota`` gave each half
+two strips of its own, each with a long edge to the field, which doubled the
+junction area and put about 240 um of field-facing sidewall on each source
+node. With the schematic set to those values, ``func`` read -0.10 dB at tt
+(code 19) and -1.32 dB at ff_hot (code 7) against +0.42 and +0.31 dB before.
+Each half now has eight fingers. Its inner strips face gates on both long
+edges, so only the two outer strips face the field, and xmda has its outer
+strips on s2 while xmdb has them on s1, so each source node carries the same
+share. The field-facing sidewall per half falls to about 30 um (RGM) and
+50 um (OTA).
+
+OTA trim unit in the narrow-width region
+----------------------------------------
+
+The OTA took its bias from trim units of 0.81 um against 2.5 um for the
+other outputs, and the review of the rewired structure (design review, last
+table) measured I_ota/I_rgm moving by -4.3 to -7.2% from 0 to 70 C and 9%
+apart between ss and ff at 27 C. That ratio sets Q through the square root
+and adds to the f0 drift. The OTA's legs are now built of the same 2.5 um
+unit, and its bias diode is 41.36 um wide instead of 13.4 um, so its tail
+currents stay where they were at tt.
+
+Planted faults on drawn cells
+-----------------------------
+
+Once a cell is drawn, the rows simulate its extracted netlist, so a patch to
+its schematic changes nothing that they see. ``ota_well_to_source`` and the
+new ``rgm_op_copy_short`` are therefore patches of the layout scripts, which
+the fault's build draws again. ``cdu_p_copy_ratio`` and
+``cdu_p_copy_length`` still patch the CDU's schematic and now move nothing.
+In the drawing the p-path diode and its copy are one six-finger device with
+one width and one length, so neither slip can be drawn as such, and both
+faults stay on the pending list as misses. ``ota_well_to_source`` is a miss
+for another reason. In the rewired loop the gain at f0 rests on alpha_n and
+on RGM a's op over on, not on the OTA, and the trim takes up the OTA's loss
+of gm, so function_tt still passes with the OTA's input well on its source.

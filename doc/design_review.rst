@@ -274,3 +274,76 @@ each. "Open" again means the covering row is on the pending list.
      - ``make crossings`` runs func, gout, gm_slope, dtmos and headroom at
        eight crossings, results in the design notes
      - ``make crossings``
+
+Review of the rewired structure
+-------------------------------
+
+The rewired circuit was then read against the specification and the plan,
+with its own review benches where a case needed a figure (those benches are
+not part of the project). It read the cells, the fixture, the whole-filter
+benches and the configuration; it did not read the block noise benches, the
+tests or the scripts. Figures are schematic, with the drawn caps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - Excess phase 2.5 times its budget
+     - The lags at 75 Hz of the OTA (0.8 deg), RGM b (1.2 to 1.3 deg) and
+       the p path (0.8 deg) sum to 0.046 to 0.054 rad against 0.02, so gain
+       rises about 0.4 dB and Q 5%. The worst mismatch sample at ff_hot is
+       +0.83 dB
+     - moderate
+     - Kept, and carried in the gain budget (design notes). Smaller folds
+       for RGM b and the p path would cut it but need a second RGM cell
+       and a redrawn CDU
+     - function_corners, gain_mismatch, q_mismatch, drift_gain. model_f0
+       open
+   * - OTA trim unit narrower than the others
+     - The OTA's 0.81 um trim unit sits in the narrow-width region, so
+       I_ota/I_rgm moved -5.8% (tt), -4.3% (ss) and -7.2% (ff) from 0 to
+       70 C and sat 9% apart between ss and ff at 27 C
+     - moderate
+     - The OTA's legs use the same 2.5 um unit as the others, and the OTA's
+       bias diode is 3.09 times wider to keep its current
+     - f0_drift, drift_q, trim_mismatch
+   * - Noise bench reference has no noise
+     - The fixture's reference is an ideal source, and I_OB copies it to bp
+       unshaped. Its shot noise alone adds 2.9 pA (18.23 against 18.0 pA
+       at tt)
+     - moderate
+     - None yet. The reference is the host's, and the noise row is already
+       open; its pending line says that the figure leaves the reference's
+       noise out
+     - noise. Open
+   * - Pending list and README from the first build
+     - dtmos_leak and gain_mismatch listed as missed, the README showing the
+       input at p and C1 = 160 pF
+     - minor
+     - Both rewritten from a whole run of the rewired circuit
+     - ``.ci/run`` prints the pending list
+   * - RGM a's own loop not shown stable
+     - RGM a is closed on itself (in = on = z), and the stab bench probes
+       only the filter loop
+     - minor
+     - None. By hand its unity gain lies near gmR/(2 pi C1), about 80 Hz,
+       with about 1 deg of fold lag there
+     - not covered
+   * - gm_slope at a fixed 0.3 V
+     - The macro's vref is 0.41 V at ss, 0 C, 1.0 V and 0.29 V at ff, 70 C,
+       so the RGM tails had about 0.1 V more than in the filter
+     - minor
+     - ``gm_slope`` takes vref from a CDU and PTAT bias, as ``gout`` does,
+       and loads op with the bench load
+     - gm_slope_ota, gm_slope_rgm
+   * - RGM b's on cascode into p at ff, 70 C
+     - Its top device has 97 mV (3.3 U_T) with p at 0.184 V
+     - minor
+     - None. p is a diode node of about 120 nS, and the leg's 0.14 nS of
+       output conductance loses 0.1% there
+     - ``headroom`` in ``make crossings``

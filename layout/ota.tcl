@@ -15,7 +15,7 @@
 # tall devices, the nfet cascodes among them
 set upper {
     {VDD {
-        {xpb  pfet 13.4 16 1 {ib VDD} ib VDD}
+        {xpb  pfet 41.36 16 1 {ib VDD} ib VDD}
         {xt1  pfet 96 16 1 {t1 VDD} ib VDD}
         {xt1c pfet 400 1 1 {s1 t1} ib VDD}
     }}
@@ -24,14 +24,12 @@ set upper {
         {xn1c  nfet 120 1 1 {e1 d1} d1 VSS}
     }}
     {z {
-        {xdz  pfet 200 0.2 1 {z z} z z}
-        {xm1  pfet 400 0.2 2 {d1 s1 d1} z z}
-        {xmda pfet 200 0.2 1 {s1 s2} z z}
+        {xdz pfet 100 0.2 1 {z z} z z}
+        {xm1_xmda pfet 600 0.2 6 {d1 s1 d1 s1 s2 s1 d1} z z}
     }}
     {vref {
-        {xmdb pfet 200 0.2 1 {s1 s2} vref vref}
-        {xm2  pfet 400 0.2 2 {d2 s2 d2} vref vref}
-        {xdvref pfet 200 0.2 1 {vref vref} vref vref}
+        {xm2_xmdb pfet 600 0.2 6 {d2 s2 s1 s2 d2 s2 d2} vref vref}
+        {xdvref pfet 100 0.2 1 {vref vref} vref vref}
     }}
     {VSS {
         {xn2c  nfet 120 1 1 {d2 e2} d2 VSS}

@@ -24,14 +24,12 @@ set upper {
         {xn1c  nfet 120 1 1 {e1 d1} d1 VSS}
     }}
     {in {
-        {xdin pfet 120 0.2 1 {in in} in in}
-        {xm1  pfet 240 0.2 2 {d1 s1 d1} in in}
-        {xmda pfet 120 0.2 1 {s1 s2} in in}
+        {xdin pfet 60 0.2 1 {in in} in in}
+        {xm1_xmda pfet 360 0.2 6 {d1 s1 d1 s1 s2 s1 d1} in in}
     }}
     {vref {
-        {xmdb pfet 120 0.2 1 {s1 s2} vref vref}
-        {xm2  pfet 240 0.2 2 {d2 s2 d2} vref vref}
-        {xdvref pfet 120 0.2 1 {vref vref} vref vref}
+        {xm2_xmdb pfet 360 0.2 6 {d2 s2 s1 s2 d2 s2 d2} vref vref}
+        {xdvref pfet 60 0.2 1 {vref vref} vref vref}
     }}
     {VSS {
         {xn2c  nfet 120 1 1 {d2 e2} d2 VSS}

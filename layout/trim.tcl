@@ -13,7 +13,7 @@ set length 8
 set outputs {ota ra rb cdu}
 set unit_width(ref) 2.5
 set unit_width(dummy) 2.5
-set unit_width(ota) 0.81
+set unit_width(ota) 2.5
 set unit_width(ra) 2.5
 set unit_width(rb) 2.5
 set unit_width(cdu) 2.5

@@ -7,7 +7,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 # output name -> unit width in um; the reference diode is 104 units of 2.5 um
 # (260 um) for 5 nA, so an output carries 5 nA x unit/4 x (52 + code)/65
-TRIM_OUTPUTS = {"ota": 0.81, "ra": 2.5, "rb": 2.5, "cdu": 2.5}
+TRIM_OUTPUTS = {"ota": 2.5, "ra": 2.5, "rb": 2.5, "cdu": 2.5}
 REF_UNIT = 2.5
 REF_UNITS = 104
 BASE_UNITS = 52

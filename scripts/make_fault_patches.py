@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the planted-fault patches in tests/faults/ from the current cells."""
+"""Writes the planted-fault patches in tests/faults/ from the current cells and layout scripts."""
 
 import difflib
 from pathlib import Path
@@ -15,12 +15,20 @@ def device_line(text, prefix):
 
 
 def wells_to_source(text):
-    for device, drain in (("xm1", "d1"), ("xmda", "s1")):
-        before = f"{device} {drain} z s"
-        line = device_line(text, before)
-        source = line.split()[3]
-        text = text.replace(line, line.replace(f" z {source} z ", f" z {source} s1 ", 1))
+    # the z well group of the drawn OTA: its net and every device's body
+    group = "    {z {\n"
+    assert group in text, "no z well group in the OTA's layout script"
+    text = text.replace(group, "    {s1 {\n", 1)
+    for device in ("xdz", "xm1_xmda"):
+        line = device_line(text, f"        {{{device} ")
+        assert line.rstrip().endswith(" z z}"), f"{device} is not a DTMOS device on z"
+        text = text.replace(line, line.rstrip()[:-len(" z z}")] + " z s1}\n", 1)
     return text
+
+
+def op_copy_short(text):
+    line = device_line(text, "        {xnop nfet 40 16 ")
+    return text.replace(line, line.replace(" 40 16 ", " 40 12 ", 1), 1)
 
 
 def scaled_width(line, factor):
@@ -39,19 +47,15 @@ def p_copy_long(text):
     return text.replace(copy, copy.replace(" l=0.2 ", " l=0.5 "))
 
 
-def n_copy_ratio(text):
-    for prefix in ("xnz fz n VSS VSS ", "xnzc z n fz VSS "):
-        copy = device_line(text, prefix)
-        text = text.replace(copy, scaled_width(copy, 1.19))
-    return text
-
-
 FAULTS = {
-    "ota_well_to_source": ("cells/ota.spice", wells_to_source, [
-        "Deliberate test bug: the n-well of the OTA's input side (pair device and",
-        "degeneration half on z) is tied to the common source s1 instead of the gate,",
-        "so those devices lose the DTMOS threshold drop. The filter must then miss",
-        "its gain at the typical corner."]),
+    "ota_well_to_source": ("layout/ota.tcl", wells_to_source, [
+        "Deliberate test bug: the n-well of the drawn OTA's input side (pair device,",
+        "degeneration half and dummy, all gated by z) is tapped to the common source s1 instead",
+        "of the gate net z, so those devices lose the DTMOS threshold drop."]),
+    "rgm_op_copy_short": ("layout/rgm.tcl", op_copy_short, [
+        "Deliberate test bug: the drawn RGM's op copy xnop is 12 um long instead of",
+        "the 16 um of its fold diode, so op carries about 4/3 of on and the gain at",
+        "f0 rises by about 2.5 dB."]),
     "cdu_p_copy_ratio": ("cells/cdu.spice", p_copy_ratio, [
         "Deliberate test bug: the CDU's DTMOS copy on the p path is drawn 1.19 times",
         "as wide as its diode, the ratio of an earlier plan, so the feedback through",
@@ -59,10 +63,6 @@ FAULTS = {
     "cdu_p_copy_length": ("cells/cdu.spice", p_copy_long, [
         "Deliberate test bug: the CDU's DTMOS copy on the p path is drawn 0.5 um long",
         "instead of 0.2 um, so it copies well under its diode's current."]),
-    "cdu_n_copy_ratio": ("cells/cdu.spice", n_copy_ratio, [
-        "Deliberate test bug: the CDU's lvt copy on the n path and its cascode are",
-        "drawn 1.19 times as wide as the diode's, so the input reaches z 1.19 times",
-        "too strong and the gain at f0 rises by about 1.5 dB."]),
 }
 
 
