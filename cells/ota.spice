@@ -7,7 +7,7 @@
 .subckt ota VDD VSS z vref xp xn ib
 
 * bias diode and self-cascoded copies
-xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=41.36 l=16 as=11.994 ad=11.994 ps=83.3 pd=83.3
+xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=46.8 l=16 as=13.572 ad=13.572 ps=94.18 pd=94.18
 xt1 t1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 as=27.84 ad=27.84 ps=192.58 pd=192.58
 xt1c s1 ib t1 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 as=116 ad=116 ps=800.58 pd=800.58
 xt2 t2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=16 as=27.84 ad=27.84 ps=192.58 pd=192.58

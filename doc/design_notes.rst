@@ -316,20 +316,36 @@ other outputs, and the review of the rewired structure (design review, last
 table) measured I_ota/I_rgm moving by -4.3 to -7.2% from 0 to 70 C and 9%
 apart between ss and ff at 27 C. That ratio sets Q through the square root
 and adds to the f0 drift. The OTA's legs are now built of the same 2.5 um
-unit, and its bias diode is 41.36 um wide instead of 13.4 um, so its tail
-currents stay where they were at tt.
+unit, and its bias diode was made 41.36 um wide instead of 13.4 um, so its
+tail currents stayed where they were at tt.
+
+Q above its target once the cells were drawn
+--------------------------------------------
+
+With every cell extracted and the OTA on the common trim unit, the whole run
+of commit 4ed31ff read Q = 1.00 at tt over supply and temperature
+(``drift``) and up to 1.135 over the mismatch samples, against 1.15. The
+loop's excess phase raises Q by about 6% above the ideal loop's, and the
+OTA's gm had been set for the ideal loop. Q goes as the square root of the
+OTA's gm, so the OTA's bias diode went from 41.36 to 46.8 um, 12% less OTA
+current. ``drift`` then read Q = 0.93 to 0.95 and the trim codes moved up by
+about four (16 at tt, 24 at ss_cold, 10 at ff_hot).
 
 Planted faults on drawn cells
 -----------------------------
 
 Once a cell is drawn, the rows simulate its extracted netlist, so a patch to
-its schematic changes nothing that they see. ``ota_well_to_source`` and the
-new ``rgm_op_copy_short`` are therefore patches of the layout scripts, which
-the fault's build draws again. ``cdu_p_copy_ratio`` and
+its schematic changes nothing that they see. The new ``rgm_op_copy_short``
+is therefore a patch of the RGM's layout script, which the fault's build
+draws again, and function_tt catches it. ``cdu_p_copy_ratio`` and
 ``cdu_p_copy_length`` still patch the CDU's schematic and now move nothing.
 In the drawing the p-path diode and its copy are one six-finger device with
 one width and one length, so neither slip can be drawn as such, and both
-faults stay on the pending list as misses. ``ota_well_to_source`` is a miss
-for another reason. In the rewired loop the gain at f0 rests on alpha_n and
+stay on the pending list as misses. ``ota_well_to_source`` was first drawn
+into the OTA's layout script as well, but the script's own check then found
+a gate stub crossing a source stub and stopped, and a failed build is no
+catch, so it also patches the schematic again and is a miss. With the OTA
+still schematic (faults run of commit fd3b086) it gave a figure and
+function_tt passed. In the rewired loop the gain at f0 rests on alpha_n and
 on RGM a's op over on, not on the OTA, and the trim takes up the OTA's loss
-of gm, so function_tt still passes with the OTA's input well on its source.
+of gm.

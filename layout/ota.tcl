@@ -15,7 +15,7 @@
 # tall devices, the nfet cascodes among them
 set upper {
     {VDD {
-        {xpb  pfet 41.36 16 1 {ib VDD} ib VDD}
+        {xpb  pfet 46.8 16 1 {ib VDD} ib VDD}
         {xt1  pfet 96 16 1 {t1 VDD} ib VDD}
         {xt1c pfet 400 1 1 {s1 t1} ib VDD}
     }}

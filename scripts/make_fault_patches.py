@@ -15,14 +15,10 @@ def device_line(text, prefix):
 
 
 def wells_to_source(text):
-    # the z well group of the drawn OTA: its net and every device's body
-    group = "    {z {\n"
-    assert group in text, "no z well group in the OTA's layout script"
-    text = text.replace(group, "    {s1 {\n", 1)
-    for device in ("xdz", "xm1_xmda"):
-        line = device_line(text, f"        {{{device} ")
-        assert line.rstrip().endswith(" z z}"), f"{device} is not a DTMOS device on z"
-        text = text.replace(line, line.rstrip()[:-len(" z z}")] + " z s1}\n", 1)
+    for device, drain in (("xm1", "d1"), ("xmda", "s1")):
+        line = device_line(text, f"{device} {drain} z s")
+        source = line.split()[3]
+        text = text.replace(line, line.replace(f" z {source} z ", f" z {source} s1 ", 1))
     return text
 
 
@@ -48,10 +44,10 @@ def p_copy_long(text):
 
 
 FAULTS = {
-    "ota_well_to_source": ("layout/ota.tcl", wells_to_source, [
-        "Deliberate test bug: the n-well of the drawn OTA's input side (pair device,",
-        "degeneration half and dummy, all gated by z) is tapped to the common source s1 instead",
-        "of the gate net z, so those devices lose the DTMOS threshold drop."]),
+    "ota_well_to_source": ("cells/ota.spice", wells_to_source, [
+        "Deliberate test bug: the n-wells of the OTA's pair device and degeneration",
+        "half on z are tied to the common source s1 instead of the gate, so they",
+        "lose the DTMOS threshold drop."]),
     "rgm_op_copy_short": ("layout/rgm.tcl", op_copy_short, [
         "Deliberate test bug: the drawn RGM's op copy xnop is 12 um long instead of",
         "the 16 um of its fold diode, so op carries about 4/3 of on and the gain at",
