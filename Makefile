@@ -61,5 +61,5 @@ blocks:
 CROSSING_BENCHES := func gout gm_slope dtmos headroom
 CROSSINGS := ss_0c_1v0,ss_0c_1v2,ss_70c_1v0,ff_70c_1v0,ff_70c_1v2,ff_0c_1v0,ss_lowcap,ff_highcap
 crossings: layout
-	signoff sim crossings/rowan_biquad.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 --out build/crossings
+	signoff sim crossings/rowan_biquad.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
 

@@ -349,3 +349,94 @@ still schematic (faults run of commit fd3b086) it gave a figure and
 function_tt passed. In the rewired loop the gain at f0 rests on alpha_n and
 on RGM a's op over on, not on the OTA, and the trim takes up the OTA's loss
 of gm.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest benches at the specification's
+crossings, outside CI. The table holds its run on commit a372e36 with the
+Makefile of the next commit (264 s, every cell extracted). The ss crossings
+carry high resistance and capacitance and the ff ones low, except the last
+two, which set the transistors against the passives. ss_lowcap is ss at
+1.0 V and 0 C with low resistance and capacitance, and ff_highcap is ff at
+1.2 V and 70 C with high resistance and capacitance. The dtmos bench runs at
+70 C and the gout bench at 0, 27 and 70 C at every crossing, because their
+rows say so. The gain is function_corners' figure, and headroom is the least
+margin over 4 U_T that the ``headroom`` bench prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Gain at f0 (dB)
+     - dtmos leak at 70 C (%)
+     - g_z + g_x, worst (%)
+     - gm slope OTA / RGM
+     - Headroom (mV)
+   * - ss, 0 C, 1.0 V
+     - 24
+     - +0.32
+     - 1.53
+     - 2.46
+     - 0.989 / 0.988
+     - 39
+   * - ss, 0 C, 1.2 V
+     - 24
+     - +0.39
+     - 1.52
+     - 2.44
+     - 0.989 / 0.988
+     - 145
+   * - ss, 70 C, 1.0 V
+     - 24
+     - +0.28
+     - 1.53
+     - 2.46
+     - 0.987 / 0.988
+     - 30
+   * - ff, 70 C, 1.0 V
+     - 10
+     - +0.30
+     - 0.99
+     - 1.37
+     - 0.985 / 0.987
+     - -19 (miss)
+   * - ff, 70 C, 1.2 V
+     - 10
+     - +0.23
+     - 0.99
+     - 1.36
+     - 0.985 / 0.987
+     - -17 (miss)
+   * - ff, 0 C, 1.0 V
+     - 10
+     - +0.35
+     - 0.99
+     - 1.37
+     - 0.987 / 0.986
+     - 97
+   * - ss_lowcap
+     - 7
+     - +0.38
+     - 1.89
+     - 2.46
+     - 0.989 / 0.988
+     - 57
+   * - ff_highcap
+     - 27
+     - +0.14
+     - 0.79
+     - 1.36
+     - 0.985 / 0.987
+     - -8 (miss)
+
+Every row that the benches judge is met. The headroom misses are all one
+leg. At ff and 70 C, p sits at 0.19 V, and the top device of RGM b's on
+copy, which drains into p, has about 3.4 U_T instead of 4. p is the
+self-cascoded lvt diode of the CDU's p path, about 120 nS, and the leg's own
+output conductance is near 0.14 nS, so the leg loses about 0.1% of its
+current there (figures from the review of the rewired structure). The case
+is listed here rather than mended. dtmos_leak at ss_lowcap, 1.89% against
+2%, is the thinnest margin of the run; the low capacitance makes the search
+pick code 7, and the smaller currents leave the wells' share larger.

@@ -7,82 +7,110 @@ draws under 100 nW on SKY130. The filter is one current differencing
 transconductance amplifier (CDTA) and two resistor-emulating transconductors
 (RGM) closing a two-integrator loop, and a 5-bit trim mirror sets f0 from a
 5 nA PTAT reference. Every signal-path PMOS is a dynamic-threshold device
-(pfet_01v8 with its well tied to its gate), which lets the pairs work in weak
-inversion at this supply.
+(pfet_01v8 with its well tied to its gate) at L = 0.2 um, which lets the
+pairs work in weak inversion at this supply.
 
 ```
- iin ─► p ┌─────┐ z ┌─────┐ x           ┌───────┐
-          │ CDU ├─┬─┤ OTA ├───┬─────────┤ RGM b ├─► n
-  n ─────►└─────┘ │ └─────┘   │         └───────┘
-                  C1  RGM a   C2
-                  │   (resistor on z, copy ─► bp)
-                 VSS
+           ┌─────┐  z    ┌─────┐  x            ┌───────┐
+ iin ─► n ─┤     ├───┬───┤ OTA ├───┬───────────┤ RGM b ├─ on ─┐
+           │ CDU │   │   └─────┘   │           └───────┘      │
+     ┌► p ─┤     │   C1            C2                         │
+     │     └─────┘   │                                        │
+     │               ├── RGM a (in = on = z) ── op ─► bp      │
+     │              VSS                     (sinks I_OB + i_BP)│
+     └────────────────────────────────────────────────────────┘
  iref ─► trim (b4..b0) ─► ib_ota, ib_ra, ib_rb, ib_cdu
 ```
 
-I_BP/I_in = (s B)/(s^2 + s B + w0^2), with w0^2 = 1.19 gm gmR_b/(C1 C2) and
-B = gmR_a/C1. The CDU scales its output by 1.19 to make up the conductance
-of the DTMOS wells on z and x (see the design notes). C1 = 160 pF and
-C2 = 80 pF are MIM unit arrays.
+The input enters at n and reaches z through one lvt copy (alpha_n = 1).
+RGM b's on output feeds p, whose path to z runs through a cascoded DTMOS
+mirror, the sign flip of the loop. RGM a is closed on z as a resistor, and
+its op copy is the output, which sinks its DC I_OB and the signal from a
+diode-connected PMOS mirror input at VDD. With beta the p path's gain,
+
+I_BP/I_in = alpha_n (s B)/(s^2 + s B + w0^2), w0^2 = beta gm gmR_b/(C1 C2),
+B = gmR_a/C1,
+
+so the gain at f0 rests on alpha_n and on RGM a's op over on, both long lvt
+mirror ratios, while beta sits in the loop, where the trim takes out its
+error with f0. C1 = 80 pF on z and C2 = 160 pF on x are MIM unit arrays.
+The vertical pnp under every DTMOS source is in no simulated netlist,
+because LVS would want a device the layout does not have. The ``dtmos``
+bench places it beside a copy of each DTMOS device, and the project's row
+dtmos_leak bounds it.
 
 ## Results
 
-Figures from `signoff run signoff/rowan_biquad.toml` on the schematic (the
-whole run of 2026-12-24 on commit 25ac5a6, 68 s on 8 cores). Each row is
-judged at the corners shown; tt is 1.1 V and 27 C, ss_cold is 1.0 V and 0 C,
-ff_hot is 1.2 V and 70 C. Over the mismatch samples the search selected codes
-14 to 17 at tt, 23 to 27 at ss_cold and 5 to 8 at ff_hot. "Trimmed" means that the
-bench finds the code nearest 75 Hz at 27 C and 1.1 V on its own netlist,
-corner and mismatch sample.
+Figures from `make signoff` (every configuration in `signoff/`) at commit
+a372e36 on 2026-12-25, 790 s on 8 cores. Every figure is extracted: the five
+cells (cdu, ota, rgm, trim, caps) are drawn, and the rows simulate their
+extracted netlists with the macro's top level and the benches around them.
+Each row is judged at the corners shown; tt is 1.1 V and 27 C, ss_cold is
+1.0 V and 0 C, ff_hot is 1.2 V and 70 C. Over the 30 mismatch samples a
+corner the search selected codes 10 to 21 at tt, 17 to 29 at ss_cold and 4
+to 15 at ff_hot. "Trimmed" means that the bench finds the code nearest 75 Hz
+at 27 C and 1.1 V on its own netlist, corner and mismatch sample.
 
-| Row | Figure (tt / ss_cold / ff_hot) | Limit | Status |
+| Row | Figure (tt / ss_cold / ff_hot), extracted | Limit | Status |
 |---|---|---|---|
-| function_tt: gain at 75 Hz from power-up, trimmed (transient) | +0.77 dB (tt only) | +-1 dB | met |
-| function_corners: the same at every corner | +0.77 / +0.73 / -0.87 dB | +-1 dB | met |
-| trim_reach: best code, f0 error at 27 C, 1.1 V | 0.56 / 0.15 / 0.47 % | 3% | met |
+| function_tt: gain at 75 Hz from power-up, trimmed (transient) | +0.42 dB (tt only) | +-1 dB | met |
+| function_corners: the same at every corner | +0.42 / +0.32 / +0.23 dB | +-1 dB | met |
+| trim_reach: best code, f0 error at 27 C, 1.1 V | 0.51 / 0.27 / 0.17 % | 3% | met |
 | trim_select: procedure on the model | not built | 3% | pending |
-| f0_drift: after trim, 0-70 C, 1.0-1.2 V (worst) | 8.7 / 7.8 / 7.8 % | 12% | met |
-| q_mismatch: Q, 30 samples a corner | 0.94-1.03 / 0.97-1.07 / 0.76-0.85 | 0.75-1.15 | met |
-| gain_mismatch: gain at f0, 30 samples a corner | +0.22..+1.25 / +0.22..+1.35 / -1.31..-0.49 dB | +-1 dB | 25 of 90 outside, pending |
-| supply_tone: output at 75 Hz for 10 mV on VDD | 40.6 / 47.1 / 32.7 pA | 50 pA | met |
-| noise: input-referred, 0.5-150 Hz | 6.9 / 8.8 / 4.8 pA | 10 pA | met |
-| noise_stretch | 6.9 / 8.8 / 4.8 pA | 5 pA | met at ff_hot only (stretch, gates nothing) |
-| thd: 2 nA peak at 75 Hz | 1.24 / 0.94 / 1.98 % | 2% | met |
-| power: 1.1 V, 27 C, code 16 | 95.3 / 94.2 / 96.5 nW | 200 nW | met |
-| stability: loop phase margin, trimmed | 56.4 / 52.9 / 77.6 deg | 45 deg | met |
-| startup: supply ramp to settled | 30.8 / 36.3 / 19.6 ms | 50 ms | met |
+| f0_drift: after trim, 0-70 C, 1.0-1.2 V (worst) | 8.6 / 8.1 / 10.8 % | 12% | met, 9.9% margin at ff_hot |
+| q_mismatch: Q, 30 samples a corner | 0.89-1.06 / 0.88-1.06 / 0.90-1.06 | 0.75-1.15 | met |
+| gain_mismatch: gain at f0, 30 samples a corner | +0.06..+0.69 / -0.02..+0.64 / +0.14..+0.69 dB | +-1 dB | met |
+| supply_tone: output at 75 Hz for 10 mV on VDD | 5.6 / 8.8 / 4.2 pA | 50 pA | met |
+| noise: input-referred, 0.5-150 Hz | 17.7 / 16.1 / 20.8 pA | 10 pA | missed, pending |
+| noise_stretch | 17.7 / 16.1 / 20.8 pA | 5 pA | missed (stretch, gates nothing) |
+| thd: 2 nA peak at 75 Hz | 1.50 / 1.48 / 1.44 % | 2% | met |
+| power: 1.1 V, 27 C, code 16 | 98.0 / 97.4 / 98.5 nW | 200 nW | met |
+| stability: loop phase margin, trimmed | 54.0 / 54.4 / 53.6 deg | 45 deg | met |
+| startup: supply ramp to settled | 34.0 / 40.5 / 26.9 ms | 50 ms | met |
 | model_f0 | not built | 3% | pending |
 | trim_logic_bench, _setup, _hold, _route | not built | | pending |
-| dtmos_leak (own row): 70 C | 46 / 59 / 37 % | 2% | missed, pending |
-| trim_mismatch (own row): selected code's f0 error, 30 samples | 1.08 / 0.92 / 0.80 % (worst) | 3% | met |
-| output_conductance (own row): g_z + g_x over gmR | 16.8 / 11.1 / 39.3 % | 3% | missed, pending |
-| gm_slope_ota (own row): least d ln gm/d ln I | 0.999 / 0.992 / 1.022 | at least 0.95 | met |
-| gm_slope_rgm (own row) | 0.987 / 0.982 / 1.006 | at least 0.95 | met |
+| dtmos_leak (own row): 70 C | 1.15 / 1.53 / 0.99 % | 2% | met |
+| drift_gain (own row): 0-70 C, 1.0-1.2 V | +0.36..+0.40 / +0.33..+0.37 / +0.38..+0.43 dB | +-1 dB | met |
+| drift_q (own row): 0-70 C, 1.0-1.2 V | 0.933-0.941 / 0.928-0.936 / 0.939-0.947 | 0.75-1.15 | met |
+| trim_mismatch (own row): selected code's f0 error, 30 samples | 0.72 / 0.62 / 0.70 % (worst) | 3% | met |
+| output_conductance (own row): g_z + g_x over gmR, 0, 27 and 70 C | 1.64 / 2.46 / 1.36 % (worst) | 3% | met |
+| gm_slope_ota (own row): least d ln gm/d ln I | 0.991 / 0.989 / 0.985 | at least 0.95 | met |
+| gm_slope_rgm (own row) | 0.990 / 0.988 / 0.987 | at least 0.95 | met |
 
-Rows that are not met, and parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+f0_drift is the one met row with less than 10% margin: at ff_hot, 70 C and
+1.2 V, f0 ends 10.8% high against 12%. The PTAT bias alone moves f0 by about
++9% over 0 to 70 C, because gm/C follows the reference and the MIM and well
+terms add to it. The pnp under every DTMOS source is in no simulated
+netlist; the dtmos_leak row bounds it together with the source-well current.
+Rows that are not met, planted faults that are not caught and parts not
+built yet are listed in `signoff/pending`, which CI prints.
 
-Block figures that no row judges come from `make blocks` (each bench through
-`signoff sim` on the schematic, 2026-12-24, commit 25ac5a6). Noise is the
-output current density of the block alone, biased as at code 13.
+Each drawn cell has its own configuration, DRC-clean in Magic and KLayout
+and LVS-matched, with one row on the block alone (same run, extracted):
 
-| Block figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| CDU output noise at 1 Hz / 10 Hz (fA/rtHz) | 572 / 237 | 560 / 226 | 567 / 246 |
-| OTA output noise at 1 Hz / 10 Hz (fA/rtHz) | 89 / 57 | 90 / 56 | 85 / 56 |
-| RGM output noise at 1 Hz / 10 Hz (fA/rtHz) | 121 / 66 | 119 / 62 | 118 / 70 |
-| g_z / g_x (nS) | 7.24 / 3.11 | 5.39 / 1.90 | 13.23 / 7.75 |
-| RGM a's gm (nS) | 61.5 | 65.8 | 53.3 |
+| Cell | Row | tt / ss_cold / ff_hot | Limit | Area |
+|---|---|---|---|---|
+| cdu | alpha_n, z over n at 75 Hz | 0.998 / 0.998 / 0.997 | 0.97-1.03 | 13,060 um^2 |
+| ota | gm, z to xp at code 13 | 64.2 / 62.8 / 66.9 nS | 57.5-70.3 nS | 57,458 um^2 |
+| rgm | balance, op over on | 1.005 / 1.002 / 1.005 | 0.97-1.03 | 32,698 um^2 |
+| trim | step_error, worst step against the mean step | 2.7 / 3.0 / 7.5 % of an LSB | 50% | 40,722 um^2 |
+| caps | ratio C1/C2 | 0.5006 / 0.5006 / 0.5007 | 0.495-0.505 | 212,080 um^2 |
+
+![drawn cells](doc/layout.png)
+
+Block figures that no row judges come from `make blocks` (`signoff sim` of
+each block bench, printed by CI), and the crossings from `make crossings`
+(design notes).
 
 ## Ports
 
 | pin | function |
 |---|---|
 | VDD, VSS | 1.0 to 1.2 V supply |
-| iin | input current; the pin sits at vref (about 0.3 V) |
-| bp | band-pass output, sources I_OB + i_BP into a current-mirror input |
+| iin | input current into n, the drain of a self-cascoded lvt diode (0.18 to 0.30 V over the corners) |
+| bp | band-pass output, sinks I_OB + i_BP from a current-mirror input at VDD; needs about 0.45 V |
 | iref | 5 nA PTAT reference current into the macro |
-| b0..b4 | trim code, CMOS levels (1 = VDD); code 13 is the design centre, and the bench search picks 14 to 17 at tt |
+| b0..b4 | trim code, CMOS levels (1 = VDD); code 13 is the design centre |
 
 ## Running it
 
@@ -106,6 +134,9 @@ the sign-off of every configuration is `make signoff`, which first runs
 `build/layout/`), and `make blocks`
 prints the block figures at the three corners. CI (`.ci/run`) runs
 `make test`, `make signoff` and `make blocks`, then prints `signoff/pending`.
+`make crossings` runs the shortest benches at the specification's crossings
+from `crossings/rowan_biquad.toml`, outside CI; its last results are in the
+design notes.
 
 ## Files
 
@@ -113,8 +144,9 @@ prints the block figures at the three corners. CI (`.ci/run`) runs
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `trim.spice` and `caps.spice` are generated by `scripts/gen_cells.py` |
 | `scripts/` | cell and fault-patch generators, the dtmos bench's device sync, the main job, the layout plot |
-| `benches/` | ngspice benches; `trim_search.sp`, `trim_code.sp`, `code_pins.sp`, `peak.sp`, `tone.sp`, `noise_band.sp` and `settle.sp` are sourced by the others |
+| `benches/` | ngspice benches; `fixture.sp` (input shunt, reference, code pins, macro and load) is included by every whole-filter bench, and `trim_search.sp`, `trim_code.sp`, `code_pins.sp`, `peak.sp`, `tone.sp`, `noise_band.sp` and `settle.sp` are sourced by them |
 | `layout/` | Magic scripts of the drawn cells |
 | `signoff/` | the locked limits, the macro's configuration, one configuration a drawn cell, and the pending list |
-| `tests/` | known-answer tests of the sourced measurement scripts, a check of the dtmos bench's device copies, planted faults |
+| `crossings/` | the macro's configuration with the crossings as corners, for `make crossings` |
+| `tests/` | known-answer tests of the sourced measurement scripts, checks of the fixture and of the dtmos bench's device copies, planted faults (generated by `scripts/make_fault_patches.py`, except the hand-written layout fault `cdu_layout_copy_drain.patch`) |
 | `doc/` | design review table, design notes, response and layout plots |
