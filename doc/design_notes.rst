@@ -13,7 +13,7 @@ Budget of the rewired loop
 --------------------------
 
 This is the paper budget that the rewired loop was sized against, at tt,
-27 C and code 14 unless stated. Currents follow from the trim outputs
+27 C and code 16 unless stated. Currents follow from the trim outputs
 (5 nA x unit/4 x (52 + code)/65, PTAT) and the bias mirror ratios in the
 cells.
 
@@ -24,15 +24,15 @@ cells.
      - Supply current
      - Where it goes
    * - trim and reference
-     - 16 nA
-     - 5 nA reference and the four trimmed outputs
+     - 17 nA
+     - 5 nA reference and four trimmed outputs of about 3.1 nA
    * - CDU
      - 20 nA
      - p and n bias copies (4.7 nA each), vref copy, DTMOS mirror (two
        4.7 nA branches)
    * - OTA
-     - 23 nA
-     - two 7.2 nA tails, 7.2 nA xp source, quarter-size xn copy
+     - 21 nA
+     - two 6.4 nA tails, 6.4 nA xp source, quarter-size xn copy
    * - RGM a
      - 16 nA
      - two 4 nA tails, 4 nA on source, 4 nA op sunk from the load
@@ -40,14 +40,15 @@ cells.
      - 16 nA
      - as RGM a, its op into a diode at VDD
    * - total
-     - 91 nA
-     - 100 nW at 1.1 V, under the 200 nW limit
+     - 90 nA
+     - 99 nW at 1.1 V, under the 200 nW limit
 
-The ``power`` bench reads 93 nW at tt on the schematic. Noise is the
-budget that does not close (entry above): the output chain, the bias and
-trim chain and the OTA come by hand to about 6.5, 9 and 11 pA, 15.6 pA in
-quadrature. The ``noise`` bench reads 17.5 pA at tt and 15.6 pA at ss_cold,
-where the search selects code 26 or 27.
+The ``power`` bench reads 98 nW at tt (whole run of commit a372e36,
+extracted). Noise is the budget that does not close (see "Rewired loop
+misses its noise row" below). The output chain, the bias and trim chain and
+the OTA come by hand to about 6.5, 9 and 11 pA, 15.6 pA in quadrature. The
+``noise`` bench reads 17.7 pA at tt and 16.1 pA at ss_cold, where the search
+selects code 24 (same run).
 
 The gain at f0 rests on alpha_n (the n-path copy, 480 um^2 a device) and on
 RGM a's op over on (two folds and their copies, 640 um^2 a device). With
@@ -247,8 +248,10 @@ devices weigh in the output noise, and the ``noise`` row (10 pA over
 4. Folded-cascode folds (lvt current sinks with common-gate devices): THD
    1.05%, but 28 pA from the sinks' own bias chain.
 
-The committed circuit keeps simple mirror folds of 640 um^2 and reads
-17.5 pA at tt, 15.6 pA at ss_cold and 20.5 pA at ff_hot. By hand, the
+The committed circuit keeps simple mirror folds of 640 um^2 and read
+17.5 pA at tt, 15.6 pA at ss_cold and 20.5 pA at ff_hot on the schematic,
+and 17.7, 16.1 and 20.8 pA with every cell extracted (whole run of commit
+a372e36). By hand, the
 class-A output chain (I_OB near 3.7 nA through the fold diode and the op
 copy) gives about 6.5 pA on its own, the bias and trim chain about 9 pA and
 the OTA about 11 pA. The plan's 8.9 pA needs every current and both

@@ -299,9 +299,10 @@ tests or the scripts. Figures are schematic, with the drawn caps.
        rises about 0.4 dB and Q 5%. The worst mismatch sample at ff_hot is
        +0.83 dB
      - moderate
-     - Kept, and carried in the gain budget (design notes). Smaller folds
-       for RGM b and the p path would cut it but need a second RGM cell
-       and a redrawn CDU
+     - Kept, and carried in the gain budget (design notes). The OTA's
+       bias was lowered by 12% so that Q returns to 0.94 in the real loop.
+       Smaller folds for RGM b and the p path would cut the lag but need
+       a second RGM cell and a redrawn CDU
      - function_corners, gain_mismatch, q_mismatch, drift_gain. model_f0
        open
    * - OTA trim unit narrower than the others
@@ -310,7 +311,8 @@ tests or the scripts. Figures are schematic, with the drawn caps.
        70 C and sat 9% apart between ss and ff at 27 C
      - moderate
      - The OTA's legs use the same 2.5 um unit as the others, and the OTA's
-       bias diode is 3.09 times wider to keep its current
+       bias diode is wider to match (46.8 um against 13.4 um, with the
+       12% lower current of the row above)
      - f0_drift, drift_q, trim_mismatch
    * - Noise bench reference has no noise
      - The fixture's reference is an ideal source, and I_OB copies it to bp
