@@ -29,9 +29,10 @@ fix taken (or the reason for none) and the test or run that covers it now.
      - pnp and drain current both follow exp(V_SG/UT), so a V_SG limit does
        not bound their ratio, which is worst at ss and 70 C
      - serious
-     - Geometry rule: two fingers around a shared source strip, L = 0.5 um,
-       wide devices (design notes)
-     - ``dtmos`` bench, row dtmos_leak at 70 C, every corner. Open
+     - First a geometry rule (two fingers around a shared source strip,
+       L = 0.5 um); the second round below moved every signal-path DTMOS
+       to L = 0.2 um, with no source strip facing the field
+     - ``dtmos`` bench, row dtmos_leak at 70 C, every corner
    * - Trim leverage lost to resistor degeneration
      - gm = gm0/(1 + gm0 R) moves f0 by -5.5% to +3.4% over the codes
      - serious
@@ -41,10 +42,11 @@ fix taken (or the reason for none) and the test or run that covers it now.
    * - Gain at f0 not 1 by structure
      - Output conductances on z and x add to gmR (-2.3 dB, Q 0.76 at tt)
      - serious
-     - lvt legs at L = 8 um. The DTMOS wells turned out to be the larger
-       load, so the CDU scales by 1.19 to make them up (design notes)
-     - ``gout`` bench (g_z, g_x), rows function_tt, function_corners,
-       gain_mismatch, q_mismatch. gain_mismatch open
+     - lvt legs at L = 8 um, at first with a CDU ratio of 1.19 against the
+       DTMOS wells. The rewired loop of the second round removed the DTMOS
+       drains from z and x and cascodes every leg there, with alpha_n = 1
+     - ``gout`` bench (g_z, g_x), rows output_conductance, function_tt,
+       function_corners, gain_mismatch, q_mismatch
    * - Search ends below 75 Hz
      - A sign-only search returns the largest code under 75 Hz
      - serious
