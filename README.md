@@ -133,7 +133,9 @@ the sign-off of every configuration is `make signoff`, which first runs
 `make layout` (each Magic script in `layout/` writes its cell's GDS to
 `build/layout/`), and `make blocks`
 prints the block figures at the three corners. CI (`.ci/run`) runs
-`make test`, `make signoff` and `make blocks`, then prints `signoff/pending`.
+`make test`, `make signoff` and `make blocks`, then prints `signoff/pending`;
+on a clean clone of commit 73b5b27 with an empty HOME it took 22 minutes on
+8 cores.
 `make crossings` runs the shortest benches at the specification's crossings
 from `crossings/rowan_biquad.toml`, outside CI; its last results are in the
 design notes.
