@@ -35,7 +35,7 @@ so the gain at f0 rests on alpha_n and on RGM a's op over on, both long lvt
 mirror ratios, while beta sits in the loop, where the trim takes out its
 error with f0. C1 = 80 pF on z and C2 = 160 pF on x are MIM unit arrays.
 The vertical pnp under every DTMOS source is in no simulated netlist,
-because LVS would want a device the layout does not have. The ``dtmos``
+because LVS would want a device the layout does not have. The `dtmos`
 bench places it beside a copy of each DTMOS device, and the project's row
 dtmos_leak bounds it.
 
