@@ -2,9 +2,8 @@
 
 vvdd VDD 0 dc {vdd}
 
-* trim outputs at code 13 are PTAT, as the reference
-
-* cdu as in the macro: input shunt on n, p on its own bias
+* cdu as in the macro: input shunt on n, p on its own bias; every ib is a
+* trim output at code 13, PTAT as the reference
 xcdu VDD 0 p n zc vref ibc cdu
 bibc ibc 0 i = 5n*2.5/4*(temper + 273.15)/300.15
 rsh n 0 1g

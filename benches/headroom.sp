@@ -26,87 +26,30 @@ op
 * device of a self-cascode runs linear by design, so only its top device is
 * listed.
 let floor = 4*1.380649e-23*(v(tmon) + 273.15)/1.602177e-19
-let worst = 1
-let margin = v(xdut.z) - v(xdut.xcdta.xcdu.fz) - floor
-let shown = 1e3*margin
-echo "headroom: cdu_n_copy_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(VDD) - v(xdut.xcdta.xcdu.m) - floor
-let shown = 1e3*margin
-echo "headroom: cdu_p_copy $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(xdut.xcdta.xcdu.m) - v(xdut.z) - floor
-let shown = 1e3*margin
-echo "headroom: cdu_p_copy_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(xdut.z) - v(xdut.xra.fon) - floor
-let shown = 1e3*margin
-echo "headroom: ra_on_copy_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(xdut.xra.gon) - v(xdut.z) - floor
-let shown = 1e3*margin
-echo "headroom: ra_on_source_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(bp) - v(xdut.xra.fop) - floor
-let shown = 1e3*margin
-echo "headroom: ra_op_copy_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(xdut.x) - v(xdut.xcdta.xota.fxp) - floor
-let shown = 1e3*margin
-echo "headroom: ota_xp_copy_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(xdut.xcdta.xota.gxp) - v(xdut.x) - floor
-let shown = 1e3*margin
-echo "headroom: ota_xp_source_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(xdut.p) - v(xdut.xrb.fon) - floor
-let shown = 1e3*margin
-echo "headroom: rb_on_copy_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(xdut.xrb.gon) - v(xdut.p) - floor
-let shown = 1e3*margin
-echo "headroom: rb_on_source_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(xdut.xcdta.xota.t1) - v(xdut.xcdta.xota.s1) - floor
-let shown = 1e3*margin
-echo "headroom: ota_tail_1_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(xdut.xra.t1) - v(xdut.xra.s1) - floor
-let shown = 1e3*margin
-echo "headroom: ra_tail_1_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
-end
-let margin = v(xdut.xrb.t1) - v(xdut.xrb.s1) - floor
-let shown = 1e3*margin
-echo "headroom: rb_tail_1_cascode $&shown mV"
-if margin lt worst
-  let worst = margin
+let margins = vector(13)
+let margins[0] = v(xdut.z) - v(xdut.xcdta.xcdu.fz) - floor
+let margins[1] = v(VDD) - v(xdut.xcdta.xcdu.m) - floor
+let margins[2] = v(xdut.xcdta.xcdu.m) - v(xdut.z) - floor
+let margins[3] = v(xdut.z) - v(xdut.xra.fon) - floor
+let margins[4] = v(xdut.xra.gon) - v(xdut.z) - floor
+let margins[5] = v(bp) - v(xdut.xra.fop) - floor
+let margins[6] = v(xdut.x) - v(xdut.xcdta.xota.fxp) - floor
+let margins[7] = v(xdut.xcdta.xota.gxp) - v(xdut.x) - floor
+let margins[8] = v(xdut.p) - v(xdut.xrb.fon) - floor
+let margins[9] = v(xdut.xrb.gon) - v(xdut.p) - floor
+let margins[10] = v(xdut.xcdta.xota.t1) - v(xdut.xcdta.xota.s1) - floor
+let margins[11] = v(xdut.xra.t1) - v(xdut.xra.s1) - floor
+let margins[12] = v(xdut.xrb.t1) - v(xdut.xrb.s1) - floor
+
+set legs = ( cdu_n_copy_cascode cdu_p_copy cdu_p_copy_cascode ra_on_copy_cascode ra_on_source_cascode ra_op_copy_cascode ota_xp_copy_cascode ota_xp_source_cascode rb_on_copy_cascode rb_on_source_cascode ota_tail_1_cascode ra_tail_1_cascode rb_tail_1_cascode )
+let k = 0
+foreach leg $legs
+  let shown = 1e3*margins[k]
+  echo "headroom: $leg $&shown mV"
+  let k = k + 1
 end
 
-let worst_mv = 1e3*worst
+let worst_mv = 1e3*vecmin(margins)
 let z_v = v(xdut.z)
 let x_v = v(xdut.x)
 let p_v = v(xdut.p)

@@ -5,7 +5,6 @@ import difflib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL = "sky130_fd_pr__pfet_01v8 "
 
 
 def device_line(text, prefix):
