@@ -64,9 +64,12 @@ block's phase at 75 Hz at the trimmed code with a bench of its own, not part
 of the project, and found 0.050 rad at tt, 0.054
 at ff_hot and 0.046 at ss_cold, with RGM b's fold the largest part (1.2 to
 1.3 deg). By 1/(1 - Q phi) that raises the gain by about 0.4 dB and Q by 5%,
-which is what the benches read (+0.4 dB, Q = 0.96 at tt). The budget is
-over, and the gain rows carry it: the mismatch run's worst gain is +0.83 dB
-at ff_hot against the 1 dB limit.
+which is what the benches read on the schematic before the cells were
+drawn (+0.4 dB and Q = 0.96 at tt, ``func`` and ``drift``). The budget is
+over, and the gain rows carry it. The OTA's bias was then lowered to bring Q
+back (see "Q above its target once the cells were drawn"), and the whole run
+of commit a372e36 (extracted) reads +0.42 dB at tt and at most +0.69 dB over
+the mismatch samples against the 1 dB limit.
 
 Headroom is shown by the ``headroom`` bench, which prints every device that
 must saturate on z, x, p and bp and the tail cascodes against 4 U_T. The
@@ -331,8 +334,10 @@ of commit 4ed31ff read Q = 1.00 at tt over supply and temperature
 loop's excess phase raises Q by about 6% above the ideal loop's, and the
 OTA's gm had been set for the ideal loop. Q goes as the square root of the
 OTA's gm, so the OTA's bias diode went from 41.36 to 46.8 um, 12% less OTA
-current. ``drift`` then read Q = 0.93 to 0.95 and the trim codes moved up by
-about four (16 at tt, 24 at ss_cold, 10 at ff_hot).
+current. The whole run of commit a372e36 (extracted) then read Q = 0.93 to
+0.95 over supply and temperature (``drift``) and 0.88 to 1.06 over the
+mismatch samples, and the trim codes moved up by about four (16 at tt, 24 at
+ss_cold, 10 at ff_hot).
 
 Planted faults on drawn cells
 -----------------------------

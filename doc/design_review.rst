@@ -225,8 +225,9 @@ each. "Open" again means the covering row is on the pending list.
      - A lag phi multiplies gain and Q by 1/(1 - Q phi)
      - serious
      - The fold poles were counted by hand (design notes, budget of the
-       rewired loop). The lag that remains shows as about +0.4 dB and
-       Q = 0.96 at tt
+       rewired loop). The lag that remains shows as about +0.4 dB at tt,
+       and the OTA's bias was lowered so that Q stays near 0.94 (whole run
+       of commit a372e36, extracted: +0.42 dB, Q 0.93 to 0.95)
      - function_corners, drift_gain, drift_q. model_f0 open
    * - S11 lvt mirror areas too small
      - A 1:1 mirror of 120 um^2 devices has 2.35% sigma
