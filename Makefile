@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cells layout run test signoff blocks crossings
+.PHONY: setup cells layout run lint test sar signoff blocks crossings
 
 setup:
 	apt-get update -qq
@@ -19,8 +19,15 @@ cells:
 run: setup cells
 	$(PYTHON) scripts/response.py
 
-test: setup cells
+lint:
+	verilator --lint-only -Wall rtl/trim_sar.sv
+
+test: setup cells lint
 	$(PYTHON) -m pytest -q tests
+
+# trim controller benches in Icarus
+sar:
+	sh benches/sar_tb.sh
 
 # drawn cells, one Magic script each; Magic exits 0 after a script error,
 # so a run counts only if it wrote its GDS and logged no error

@@ -1,12 +1,11 @@
-// Trim controller of the biquad. A rising start runs a 5-bit successive
-// approximation of the code, MSB first: each trial code is given SETTLE_CYCLES
-// clocks to settle, then the phase of sign against the 75 Hz tone is measured
-// over two tone periods, and the bit is kept unless the output leads by more
-// than half a step once the nominal outside lag is taken off. We count the lag
-// as the clocks in which sign differs from tone, positive in the first half of
-// each tone half-period and negative in the second, which for a clean sign is
-// the sum of the four signed edge delays and lets the chatter of a noisy sign
-// average out instead of moving an edge.
+// Trim controller of the biquad, a 5-bit successive approximation of the code
+// on the phase of bp against the 75 Hz tone. Each trial code, MSB first, gets
+// SETTLE_CYCLES clocks to settle, and its bit is kept unless sign leads tone by
+// more than half a step once the nominal outside lag is taken off. We count the
+// lag over two tone periods as the clocks in which sign differs from tone,
+// positive in the first half of each tone half-period and negative in the
+// second. For a clean sign this is the sum of the four signed edge delays, and
+// the chatter of a noisy sign averages out instead of moving an edge.
 module trim_sar #(
     parameter int SETTLE_CYCLES = 1536,
     parameter int LAG_CYCLES = 5,
