@@ -68,7 +68,8 @@ at 27 C and 1.1 V on its own netlist, corner and mismatch sample.
 | stability: loop phase margin, trimmed | 54.0 / 54.4 / 53.6 deg | 45 deg | met |
 | startup: supply ramp to settled | 34.0 / 40.5 / 26.9 ms | 50 ms | met |
 | model_f0 | not built | 3% | pending |
-| trim_logic_bench, _setup, _hold, _route | not built | | pending |
+| trim_logic_bench: failed checks of the trim controller's bench and reset test | 0 (RTL in Icarus, from `signoff sim` of commit 7cf14c2, not that run) | 0 | met |
+| trim_logic_setup, _hold, _route | not built | | pending |
 | dtmos_leak (own row): 70 C | 1.15 / 1.53 / 0.99 % | 2% | met |
 | drift_gain (own row): 0-70 C, 1.0-1.2 V | +0.36..+0.40 / +0.33..+0.37 / +0.38..+0.43 dB | +-1 dB | met |
 | drift_q (own row): 0-70 C, 1.0-1.2 V | 0.933-0.941 / 0.928-0.936 / 0.939-0.947 | 0.75-1.15 | met |
