@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 setup:
 	apt-get update -qq
-	apt-get install -y -qq make patch git >/dev/null
+	apt-get install -y -qq make patch git time >/dev/null
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 
 # generated netlists and patches; the check fails on a stale copy
@@ -63,3 +63,7 @@ CROSSINGS := ss_0c_1v0,ss_0c_1v2,ss_70c_1v0,ff_70c_1v0,ff_70c_1v2,ff_0c_1v0,ss_l
 crossings: layout
 	signoff sim crossings/rowan_biquad.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
 
+# trim controller through the stock OpenROAD flow, with its slack and violations
+.PHONY: flow
+flow:
+	sh flow/sar_flow.sh
