@@ -8,7 +8,7 @@
 // the chatter of a noisy sign averages out instead of moving an edge.
 module trim_sar #(
     parameter int SETTLE_CYCLES = 1536,
-    parameter int LAG_CYCLES = 5,
+    parameter int LAG_CYCLES = 4,
     parameter int HALF_STEP_CYCLES = 1,
     parameter int WINDOW_CYCLES = 2048
 ) (
