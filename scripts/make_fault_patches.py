@@ -42,6 +42,17 @@ def p_copy_long(text):
     return text.replace(copy, copy.replace(" l=0.2 ", " l=0.5 "))
 
 
+def n_copy_short(text):
+    names = device_line(text, "set long_names {")
+    placing = device_line(text, "    fet [lindex $long_names $i] nfet_01v8_lvt $long_w $long_l 1 ")
+    strips = device_line(text, "        set x [expr {$long_x($i) + $strip * $long_sd}]")
+    assert text.count(strips) == 1, "the long row's strip line is no longer unique"
+    text = text.replace(names, names + "set long_lengths {16 16 16 16 12 16}\n", 1)
+    text = text.replace(placing, placing.replace("$long_l", "[lindex $long_lengths $i]", 1), 1)
+    return text.replace(strips, strips.replace(
+        "$long_sd", "([lindex $long_lengths $i] / 2.0 + $sd_offset)", 1), 1)
+
+
 FAULTS = {
     "ota_well_to_source": ("cells/ota.spice", wells_to_source, [
         "Deliberate test bug: the n-wells of the OTA's pair device and degeneration",
@@ -51,6 +62,10 @@ FAULTS = {
         "Deliberate test bug: the drawn RGM's op copy xnop is 12 um long instead of",
         "the 16 um of its fold diode, so op carries about 4/3 of on and the gain at",
         "f0 rises by about 2.5 dB."]),
+    "cdu_n_copy_short": ("layout/cdu.tcl", n_copy_short, [
+        "Deliberate test bug: the drawn CDU's n-path copy xnz is 12 um long instead",
+        "of the 16 um of its diode xnn, so alpha_n, and with it the gain at f0, rises",
+        "by about a third (2.5 dB)."]),
     "cdu_p_copy_ratio": ("cells/cdu.spice", p_copy_ratio, [
         "Deliberate test bug: the CDU's DTMOS copy on the p path is drawn 1.19 times",
         "as wide as its diode, the ratio of an earlier plan, so the feedback through",
