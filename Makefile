@@ -74,3 +74,8 @@ crossings: layout
 .PHONY: flow
 flow:
 	sh flow/sar_flow.sh
+
+# curves of the trimmed filter at the three corners for the datasheet, outside CI
+.PHONY: datasheet
+datasheet: layout
+	$(PYTHON) scripts/datasheet_plots.py

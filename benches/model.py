@@ -1,5 +1,6 @@
 """Command of bench model: the model against the transistors at the selected code."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -31,6 +32,19 @@ def main():
     print(f"q_model = {model.q():.4f}")
     print(f"gain_model_db = {model.gain_db():.4f}")
     print(f"outside_lag_cycles = {biquad.lag_cycles(-model.outside_lag()):.3f}")
+
+    # block figures at the code
+    w = 2*math.pi*biquad.TONE_HZ
+    print(f"gm_ns = {1e9*model.gm.k0:.3f}")
+    print(f"gmr_a_ns = {1e9*model.y_a.a:.3f}")
+    print(f"gmr_b_ns = {-1e9*model.gmr_b.k0:.3f}")
+    print(f"op_on = {model.gmr_op.k0/-model.y_a.a:.4f}")
+    print(f"alpha_n = {-model.alpha_n.k0:.4f}")
+    print(f"alpha_p = {model.alpha_p.k0:.4f}")
+    print(f"c1_pf = {1e12*model.c1.b:.3f}")
+    print(f"c2_pf = {1e12*model.c2.b:.3f}")
+    print(f"gz_gx_pct = {100*(model.g_z.a + model.g_x.a*model.c1.b/model.c2.b)/model.y_a.a:.3f}")
+    print(f"loop_lag_rad = {w*(model.gm.tau + model.gmr_b.tau + model.alpha_p.tau):.4f}")
 
     # noise by block
     spectra = spice.block_noise(folder, header, netlist, code, supply)
