@@ -113,7 +113,7 @@ class Biquad:
             (self.gmr_op.k0 < 0, "RGM a's op must source +gmR"),
             (self.y_a.a > 0, "RGM a must load z"),
             (self.c1.b > 0 and self.c2.b > 0, "C1 and C2 must be positive"),
-            (0.3 < self.c1.b/self.c2.b < 0.7, "C1 over C2 must be near one half"),
+            (self.c1.b < self.c2.b, "C1 must be the smaller capacitor"),
             (self.y_r.a > 0, "vref must have a conductance to ground"),
         ]
         broken = [reason for holds, reason in rules if not holds]
@@ -227,7 +227,7 @@ class Biquad:
         shares = {}
         for block, density in output.items():
             # densities follow power laws between the noise points
-            density_band = np.exp(np.interp(np.log(band), np.log(frequency), np.log(density)))
+            density_band = np.exp(np.interp(np.log(band), np.log(frequency), np.log(np.maximum(density, 1e-60))))
             integrand = density_band/gain
             shares[block] = float(np.sum((integrand[1:] + integrand[:-1])/2*np.diff(band)))
         total = math.sqrt(sum(shares.values()))
