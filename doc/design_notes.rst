@@ -448,3 +448,33 @@ current there (figures from the review of the rewired structure). The case
 is listed here rather than mended. dtmos_leak at ss_lowcap, 1.89% against
 2%, is the thinnest margin of the run; the low capacitance makes the search
 pick code 7, and the smaller currents leave the wells' share larger.
+
+Model f0 1.2% below the transistors
+------------------------------------
+
+The first model held each block at vref and read its figures at the tone. At
+code 13 it gave f0 = 70.58 Hz against 71.44 Hz for the whole filter (tt,
+extracted, the model's decks run on the header and netlist of a ``signoff
+sim`` of commit 7753fc7). In the filter the input shunt draws v(n)/1 GOhm,
+about 0.25 nA, from n, and the loop returns it through RGM b, so x sits
+6.4 mV above vref and RGM b's gm is 2% higher than at balance. The block
+deck now sets that operating point itself. It moves x until RGM b's on
+returns what balances z, with the p current from a source on the CDU's p,
+and the model then read 71.02 Hz, 0.6% low.
+
+Model f0 0.6% low from the ripple on vref
+-----------------------------------------
+
+vref is a narrow lvt diode at about 0.8 nA, some 40 MOhm, and the wells and
+sources of every DTMOS pair load it. An AC run of the whole filter with sense
+sources at each block's output (tt, code 13, extracted) showed vref moving by
+about 1% of the signal on z and x. Every transconductor reads against vref,
+and the block deck's holding sources had followed it, so the model lost
+that ripple. vref is now a node of the model. The deck holds it at the tone
+through 1 F and reads the current that each block pushes into it, its own
+admittance and every block's answer to it. The model then gave 71.46 Hz at
+code 13 and 74.64 Hz at code 16 against 71.44 and 74.62 Hz, 0.03% high.
+Its input noise at code 16, 17.69 pA, is within 0.1% of the noise bench's.
+The same fix serves the grouped drives. To spend one operating point on
+several ports at once, ports that the filter joins are driven together, and
+with vref following them C1 had read 0.4% high and Q 1% high.
