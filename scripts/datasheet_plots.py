@@ -60,7 +60,7 @@ def plot(data, revision):
     response.set(xlabel="frequency (Hz)", ylabel="bp over iin (dB)", ylim=(-40, 5),
                  title="response at the trimmed code")
     temperature.axhspan(75*0.88, 75*1.12, color="0.9")
-    temperature.set(xlabel="temperature (C)", ylabel="f0 (Hz)", title="f0 after trim at 27 C, 1.1 V")
+    temperature.set(xlabel="temperature (C)", ylabel="f0 (Hz)", title="f0 at 1.1 V, trimmed at 27 C")
     noise.set(xlabel="frequency (Hz)", ylabel="fA/rtHz", title="input-referred noise density")
     codes.axhline(75, color="0.5", linewidth=0.8)
     codes.set(xlabel="code", ylabel="f0 (Hz)", title="f0 against code, 27 C, 1.1 V")

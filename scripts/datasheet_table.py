@@ -36,7 +36,8 @@ def margin(spec, value):
         if key in spec:
             limit = spec[key]
             distance = sign*(limit - value)
-            margins.append((distance/abs(limit)*100, "%") if limit else (distance, spec.get("unit", "")))
+            margins.append((distance/abs(limit)*100, "% of the limit") if limit
+                           else (distance, spec.get("unit", "")))
     return min(margins)
 
 
@@ -81,9 +82,10 @@ def main():
         else:
             status = "missed" if not spec.get("stretch") else "missed (stretch, gates nothing)"
         bench = spec["figure"].split(".")[0]
-        lines += [f"   * - {name}", *[f"     - {cell}" for cell in cells],
+        lines += [f"   * - {name}", *[f"     - {cell}".rstrip() for cell in cells],
                   f"     - {limit} {unit}".rstrip(),
-                  f"     - {least[0]:.3g} {least[1]}".rstrip() if measured else "     -",
+                  f"     - {least[0]:.3g}{'' if least[1].startswith('%') else ' '}{least[1]}".rstrip()
+                  if measured else "     -",
                   f"     - {SOURCES.get(bench, 'extracted')}", f"     - {status}"]
     lines += ["", END]
 

@@ -12,8 +12,8 @@ spec.loader.exec_module(table)
 
 
 def test_margin_against_each_kind_of_limit():
-    assert table.margin({"max": 3.0, "unit": "%"}, 0.75) == pytest.approx((75.0, "%"))
-    assert table.margin({"min": 45.0}, 54.0) == pytest.approx((20.0, "%"))
+    assert table.margin({"max": 3.0, "unit": "%"}, 0.75) == pytest.approx((75.0, "% of the limit"))
+    assert table.margin({"min": 45.0}, 54.0) == pytest.approx((20.0, "% of the limit"))
     assert table.margin({"min": -1.0, "max": 1.0}, 0.4)[0] == pytest.approx(60.0)
     assert table.margin({"min": -1.0, "max": 1.0}, -0.9)[0] == pytest.approx(10.0)
     assert table.margin({"min": 0.0, "unit": "ns"}, 0.13) == pytest.approx((0.13, "ns"))

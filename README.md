@@ -41,22 +41,25 @@ dtmos_leak bounds it.
 
 ## Results
 
-Figures from `make signoff` (every configuration in `signoff/`) at commit
-a372e36 on 2026-12-25, 790 s on 8 cores. Every figure is extracted: the five
-cells (cdu, ota, rgm, trim, caps) are drawn, and the rows simulate their
-extracted netlists with the macro's top level and the benches around them.
-Each row is judged at the corners shown; tt is 1.1 V and 27 C, ss_cold is
-1.0 V and 0 C, ff_hot is 1.2 V and 70 C. Over the 30 mismatch samples a
-corner the search selected codes 10 to 21 at tt, 17 to 29 at ss_cold and 4
-to 15 at ff_hot. "Trimmed" means that the bench finds the code nearest 75 Hz
-at 27 C and 1.1 V on its own netlist, corner and mismatch sample.
+Figures from the whole `make signoff` (every configuration in `signoff/`)
+that `.ci/run` made on a clean clone of commit 6858df9 on 2026-12-25. The
+macro's rows took 912 s of it on 8 cores. Every transistor figure is
+extracted: the five cells (cdu, ota, rgm, trim, caps) are drawn, and the rows
+simulate their extracted netlists with the macro's top level and the benches
+around them. Each row is judged at the corners shown; tt is 1.1 V and 27 C,
+ss_cold is 1.0 V and 0 C, ff_hot is 1.2 V and 70 C. Over the 30 mismatch
+samples a corner the search selected codes 10 to 21 at tt, 17 to 29 at
+ss_cold and 4 to 15 at ff_hot. "Trimmed" means that the bench finds the code
+nearest 75 Hz at 27 C and 1.1 V on its own netlist, corner and mismatch
+sample. The datasheet (`doc/datasheet.rst`) has the same rows with their
+margins.
 
 | Row | Figure (tt / ss_cold / ff_hot), extracted | Limit | Status |
 |---|---|---|---|
 | function_tt: gain at 75 Hz from power-up, trimmed (transient) | +0.42 dB (tt only) | +-1 dB | met |
 | function_corners: the same at every corner | +0.42 / +0.32 / +0.23 dB | +-1 dB | met |
 | trim_reach: best code, f0 error at 27 C, 1.1 V | 0.51 / 0.27 / 0.17 % | 3% | met |
-| trim_select: procedure on the model | not built | 3% | pending |
+| trim_select: the trim procedure run on the model, f0 error of the selected code on transistors | 0.51 / 0.27 / 0.17 % (model, then extracted) | 3% | met |
 | f0_drift: after trim, 0-70 C, 1.0-1.2 V (worst) | 8.6 / 8.1 / 10.8 % | 12% | met, 9.9% margin at ff_hot |
 | q_mismatch: Q, 30 samples a corner | 0.89-1.06 / 0.88-1.06 / 0.90-1.06 | 0.75-1.15 | met |
 | gain_mismatch: gain at f0, 30 samples a corner | +0.06..+0.69 / -0.02..+0.64 / +0.14..+0.69 dB | +-1 dB | met |
@@ -67,9 +70,11 @@ at 27 C and 1.1 V on its own netlist, corner and mismatch sample.
 | power: 1.1 V, 27 C, code 16 | 98.0 / 97.4 / 98.5 nW | 200 nW | met |
 | stability: loop phase margin, trimmed | 54.0 / 54.4 / 53.6 deg | 45 deg | met |
 | startup: supply ramp to settled | 34.0 / 40.5 / 26.9 ms | 50 ms | met |
-| model_f0 | not built | 3% | pending |
-| trim_logic_bench: failed checks of the trim controller's bench and reset test | 0 (RTL in Icarus, from `signoff sim` of commit 7cf14c2, not that run) | 0 | met |
-| trim_logic_setup, _hold, _route | not built | | pending |
+| model_f0: the model's f0 against the transistors', selected code | 0.066 / 0.028 / 0.054 % (model against extracted) | 3% | met |
+| trim_logic_bench: failed checks of the trim controller's bench and reset test | 0 (RTL in Icarus) | 0 | met |
+| trim_logic_setup: worst setup slack, slow and fast Liberty, 5% derate | 24,402 ns (routed) | at least 0 | met |
+| trim_logic_hold: worst hold slack, the same | 0.133 ns (routed) | at least 0 | met |
+| trim_logic_route: router, DRC and antenna violations | 0 (routed) | 0 | met |
 | dtmos_leak (own row): 70 C | 1.15 / 1.53 / 0.99 % | 2% | met |
 | drift_gain (own row): 0-70 C, 1.0-1.2 V | +0.36..+0.40 / +0.33..+0.37 / +0.38..+0.43 dB | +-1 dB | met |
 | drift_q (own row): 0-70 C, 1.0-1.2 V | 0.933-0.941 / 0.928-0.936 / 0.939-0.947 | 0.75-1.15 | met |
@@ -83,8 +88,18 @@ f0_drift is the one met row with less than 10% margin: at ff_hot, 70 C and
 +9% over 0 to 70 C, because gm/C follows the reference and the MIM and well
 terms add to it. The pnp under every DTMOS source is in no simulated
 netlist; the dtmos_leak row bounds it together with the source-well current.
-Rows that are not met, planted faults that are not caught and parts not
-built yet are listed in `signoff/pending`, which CI prints.
+Rows that are not met and planted faults that are not caught are listed in
+`signoff/pending`, which CI prints. The noise row is the one row missed. Its
+analysis and four recorded attempts are in the design notes, and its best
+figures are those above. The model puts 14.4 pA of the 17.7 pA at tt in RGM a
+and its op copy and 10.0 pA in the OTA, and the limit needs about twice every
+current and both capacitors. The item gate_area goes with it. The three
+fault misses are patches of the schematics of cells that are now simulated
+from their layouts, kept as listed misses. Four planted faults are caught:
+rgm_op_copy_short and cdu_n_copy_short (layout-script slips of a mirror
+length, caught by function_tt at +2.58 dB), sar_keep_wrong_sign (the trim
+controller's decision turned round, 20 failed checks) and, in the CDU's own
+configuration, cdu_layout_copy_drain (caught by LVS).
 
 Each drawn cell has its own configuration, DRC-clean in Magic and KLayout
 and LVS-matched, with one row on the block alone (same run, extracted):
