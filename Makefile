@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cells layout run test signoff blocks crossings
+.PHONY: setup cells layout run test signoff blocks crossings trim-transistors
 
 setup:
 	apt-get update -qq
@@ -63,3 +63,8 @@ CROSSINGS := ss_0c_1v0,ss_0c_1v2,ss_70c_1v0,ff_70c_1v0,ff_70c_1v2,ff_0c_1v0,ss_l
 crossings: layout
 	signoff sim crossings/rowan_biquad.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
 
+# the trim logic in Icarus against the transistor filter, outside CI
+trim-transistors: layout
+	@mkdir -p build
+	iverilog -g2012 -s trim_sar_cosim -o build/trim_sar_cosim.vvp benches/trim_sar_cosim.sv rtl/trim_sar.sv
+	signoff sim trim/rowan_biquad.toml trim_transistors --corner tt,ss_cold,ff_hot -j 3 --out build/trim_transistors
