@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup cells layout run lint test sar signoff blocks crossings
+.PHONY: setup cells layout run lint test sar signoff blocks crossings trim-transistors
 
 setup:
 	apt-get update -qq
@@ -79,3 +79,9 @@ flow:
 .PHONY: datasheet
 datasheet: layout
 	$(PYTHON) scripts/datasheet_plots.py
+
+# the trim logic in Icarus against the transistor filter, outside CI
+trim-transistors: layout
+	@mkdir -p build
+	iverilog -g2012 -s trim_sar_cosim -o build/trim_sar_cosim.vvp benches/trim_sar_cosim.sv rtl/trim_sar.sv
+	signoff sim trim/rowan_biquad.toml trim_transistors --corner tt,ss_cold,ff_hot -j 3 --out build/trim_transistors
