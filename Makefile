@@ -80,8 +80,10 @@ flow:
 datasheet: layout
 	$(PYTHON) scripts/datasheet_plots.py
 
-# the trim logic in Icarus against the transistor filter, outside CI
+# the trim logic in Icarus against the transistor filter, at 27 C and 1.1 V as in
+# production test, outside CI
 trim-transistors: layout
 	@mkdir -p build
 	iverilog -g2012 -s trim_sar_cosim -o build/trim_sar_cosim.vvp benches/trim_sar_cosim.sv rtl/trim_sar.sv
-	signoff sim trim/rowan_biquad.toml trim_transistors --corner tt,ss_cold,ff_hot -j 3 --out build/trim_transistors
+	signoff sim trim/rowan_biquad.toml trim_transistors --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.1 -j 3 \
+	  --out build/trim_transistors

@@ -7,9 +7,12 @@ vvdd VDD 0 dc {vdd} pwl(0 0 1m {vdd})
 btemp tmon 0 v=temper
 rtemp tmon 0 1meg
 
-* input: 2 nA tone at 75 Hz, a copy of the unit sine that the tone comparator squares
-vtone tone 0 dc 0 ac 1 sin(0 1 75 0 0 0)
-gin 0 iin tone 0 2n
+* Input: 0.5 nA tone at 75 Hz, from the unit sine that the tone comparator
+* squares. A 2 nA tone swings the output by half its DC, and its fundamental
+* then lags about 2 clocks less than the small-signal filter, which moved the
+* search one code low; a quarter of it keeps the phase near the AC figure.
+vtone tone 0 dc 0 sin(0 1 75 0 0 0)
+gin 0 iin tone 0 0.5n
 
 * input shunt, PTAT reference, code pins, macro and output load
 .include fixture.sp

@@ -478,3 +478,19 @@ Its input noise at code 16, 17.69 pA, is within 0.1% of the noise bench's.
 The same fix serves the grouped drives. To spend one operating point on
 several ports at once, ports that the filter joins are driven together, and
 with vref following them C1 had read 0.4% high and Q 1% high.
+
+Production trim one code low with a 2 nA tone
+---------------------------------------------
+
+The first ``make trim-transistors`` (tt, ss_cold and ff_hot at their own
+supply and temperature, extracted, trim controller with a nominal lag of 4
+clocks) drove the filter with the full-scale 2 nA tone. Every search ended
+one or two codes below the nearest code, 1.3 to 2.1% off 75 Hz. At tt and
+code 15 the AC phase at 75 Hz gave a lag of 6.86 clocks, a transient with a
+0.2 nA tone 6.53 and one with 2 nA 4.34, the same with a tighter reltol. The
+2 nA tone swings the output by about half of its 3.8 nA DC, and the
+fundamental then leads the small-signal response by about 2 clocks, which is
+about one code. The model and the specification's f0 are small-signal, so
+the production tone is now 0.5 nA. The run also took the process corners at
+their own supply and temperature, and production trims at 27 C and 1.1 V,
+so the target now runs at those.
