@@ -13,13 +13,13 @@ CODES = list(range(32))
 
 
 def controller_parameters():
-    """LAG_CYCLES and HALF_STEP_CYCLES as the trim controller has them."""
+    """Nominal outside lag and half step, in clocks, as the trim controller has them."""
     text = (spice.ROOT / "rtl/trim_sar.sv").read_text()
     found = dict(re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", text))
-    missing = [name for name in ("LAG_CYCLES", "HALF_STEP_CYCLES") if name not in found]
+    missing = [name for name in ("LAG_QUARTERS", "HALF_STEP_CYCLES") if name not in found]
     if missing:
         raise SystemExit("trim_model: rtl/trim_sar.sv has no " + ", ".join(missing))
-    return int(found["LAG_CYCLES"]), int(found["HALF_STEP_CYCLES"])
+    return int(found["LAG_QUARTERS"])/4, int(found["HALF_STEP_CYCLES"])
 
 
 def main():

@@ -20,18 +20,21 @@ gin 0 iin tone 0 0.5n
 * Tone comparator, part of the test set-up: squares the tone source's own sine.
 * Sign comparator, part of the test set-up: squares the current that bp sinks
 * above its DC. More current pulls the load's gate down, so it compares the
-* load's voltage, inverted, with a slow low-pass copy of it; the search uses
-* both edges, which cancels the offset that the low-pass leaves.
+* load's voltage, inverted, with its own mean.
 acompare [tone %vd(threshold bpl)] [tone_bit sign_bit] comparator
 .model comparator adc_bridge in_low=0 in_high=0
 
-* Threshold: two poles of 5 ms until 90 ms, so that it starts from the settled
-* DC before the first measurement, then of 0.5 s, whose ripple at 75 Hz is in
-* phase with the signal and so moves no edge.
-bthreshold1 0 threshold1 i = (v(bpl) - v(threshold1))/(time < 90m ? 5m : 0.5)
-cthreshold1 threshold1 0 1
-bthreshold 0 threshold i = (v(threshold1) - v(threshold))/(time < 90m ? 5m : 0.5)
-cthreshold threshold 0 1
+* Threshold: the mean of the load's voltage over the last tone period, the
+* integral less its copy delayed by a matched line. Each trial code moves
+* I_OB by up to a quarter, more than the tone, and the mean follows it within
+* one period and carries no ripple at the tone or its harmonics.
+bintegral 0 integral i = (time > 0) ? v(bpl) : 0
+cintegral integral 0 1
+rintegral integral 0 1t
+ebuffer buffered 0 integral 0 1
+tperiod buffered 0 delayed 0 z0=1k td={1/75}
+rperiod delayed 0 1k
+bthreshold threshold 0 v = 75*(v(buffered) - v(delayed))
 
 * clock, reset released at 5 ms, start pulsed at 50 ms
 aclock 0 clk clock

@@ -8,7 +8,9 @@
 // the chatter of a noisy sign averages out instead of moving an edge.
 module trim_sar #(
     parameter int SETTLE_CYCLES = 1536,
-    parameter int LAG_CYCLES = 4,
+    // nominal lag outside the loop per edge, in quarter clocks, the step that
+    // a sum over four edges resolves
+    parameter int LAG_QUARTERS = 14,
     parameter int HALF_STEP_CYCLES = 1,
     parameter int WINDOW_CYCLES = 2048
 ) (
@@ -25,7 +27,7 @@ module trim_sar #(
     localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
     localparam int TIME_WIDTH = $clog2(WINDOW_CYCLES + 1);
     localparam int SUM_WIDTH = TIME_WIDTH + 2;
-    localparam logic signed [SUM_WIDTH-1:0] THRESHOLD = SUM_WIDTH'(4 * (LAG_CYCLES - HALF_STEP_CYCLES));
+    localparam logic signed [SUM_WIDTH-1:0] THRESHOLD = SUM_WIDTH'(LAG_QUARTERS - 4 * HALF_STEP_CYCLES);
     localparam logic [4:0] CODE_RESET = 5'd16;
 
     typedef enum logic [1:0] {

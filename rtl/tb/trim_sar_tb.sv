@@ -11,9 +11,9 @@ module trim_sar_tb;
     localparam real PI = 3.141592653589793;
     localparam int SETTLE_CYCLES = 1536;
     localparam int WINDOW_CYCLES = 2048;
-    localparam int LAG_CYCLES = 4;
+    localparam int LAG_QUARTERS = 14;
     localparam real HALF_PERIOD_CYCLES = 32768.0 / (2.0 * TONE_HZ);
-    localparam real MODEL_LAG_CYCLES = 3.92;
+    localparam real MODEL_LAG_CYCLES = 3.56;
 
     // Ties are codes whose f0 lies within a fifth of a step of the midpoint
     // between two codes, where the clock-quantised phase may fall either way.
@@ -294,10 +294,10 @@ module trim_sar_tb;
 
         // outside lag off its nominal value
         defaults(0.0);
-        outside_lag = (LAG_CYCLES + 1.0) * CLOCK_PERIOD * 1.0e-9;
+        outside_lag = (LAG_QUARTERS / 4.0 + 1.0) * CLOCK_PERIOD * 1.0e-9;
         run_case("outside_lag_plus_one", 71.0, WITHIN_ONE);
         defaults(0.0);
-        outside_lag = (LAG_CYCLES - 1.0) * CLOCK_PERIOD * 1.0e-9;
+        outside_lag = (LAG_QUARTERS / 4.0 - 1.0) * CLOCK_PERIOD * 1.0e-9;
         run_case("outside_lag_minus_one", 80.0, WITHIN_ONE);
 
         // start during a search
