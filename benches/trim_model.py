@@ -31,8 +31,17 @@ def main():
     # model of every code
     figures = spice.blocks(folder, header, netlist, CODES, supply, [temp])
     models = {code: biquad.Biquad(figures[(temp, code)]) for code in CODES}
+    f0 = [models[code].f0() for code in CODES]
     for code in CODES:
-        print(f"model_f0_code{code} = {models[code].f0():.4f}")
+        print(f"model_f0_code{code} = {f0[code]:.4f}")
+
+    # lag at the tone of a filter whose f0 is the tone, between the codes
+    # around it; the controller's nominal lag comes from this figure at tt
+    lags = [biquad.lag_cycles(models[code].phase_at_tone()) for code in CODES]
+    for below in CODES[:-1]:
+        if f0[below] <= biquad.TONE_HZ < f0[below + 1]:
+            share = (biquad.TONE_HZ - f0[below])/(f0[below + 1] - f0[below])
+            print(f"lag_at_f0_cycles = {lags[below] + share*(lags[below + 1] - lags[below]):.3f}")
 
     # the search on the model's phase at the tone
     code, trials = biquad.search(lambda trial: models[trial].phase_at_tone(), lag_nominal, half_step)
