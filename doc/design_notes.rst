@@ -492,5 +492,25 @@ code 15 the AC phase at 75 Hz gave a lag of 6.86 clocks, a transient with a
 fundamental then leads the small-signal response by about 2 clocks, which is
 about one code. The model and the specification's f0 are small-signal, so
 the production tone is now 0.5 nA. The run also took the process corners at
-their own supply and temperature, and production trims at 27 C and 1.1 V,
+their own supply and temperature, while production trims at 27 C and 1.1 V,
 so the target now runs at those.
+
+With 0.5 nA the search at ss stopped with error. Its comparator had compared
+the load's voltage with a low-pass copy of 0.5 s poles, and a trial code
+moves I_OB by up to a quarter, more than the smaller tone, so the sign
+stopped switching. The comparator now compares with the load's mean over
+the last tone period, the integral less its copy delayed by a matched line,
+which follows each code within one period and has no ripple at the tone.
+
+The nominal lag was then set three ways (each run of ``make
+trim-transistors`` at 27 C and 1.1 V, and ``trim_model`` at the same
+commit). The outside-loop lag alone, 3.5 clocks, found the nearest code on
+transistors at all three corners but code 17 on the model at tt, 0.92% off.
+The model's lag at the tone of a filter whose f0 is 75 Hz is larger, 4.25
+clocks at tt, because the loop's excess phase puts the peak-gain frequency
+about 0.5% above the zero of the loop's phase. With 4.25 the model finds the
+nearest code at every corner and the transistors do at tt and ff, but at ss
+they stop at code 23 (0.99%) where 24 (0.27%) is nearest. The transient
+reads 0.3 to 0.7 clocks less lag than the AC phase even at 0.2 to 0.5 nA,
+which is not yet explained. The controller keeps 4.25, the model's figure,
+and the ss result is recorded as it came out in the datasheet.

@@ -132,8 +132,8 @@ block, and prints f0, Q and gain at 0, 27 and 70 C.
 In production test a 0.5 nA, 75 Hz tone drives iin, two comparators in the
 tester square the tone and the current that bp sinks, and the trim controller
 (`rtl/trim_sar.sv`, 32.768 kHz) searches the code MSB first from the sign of
-the phase, with a settling wait per trial and a nominal 4 clocks of lag
-outside the loop taken off. The search takes about 398 ms. `benches/trim_model.py`
+the phase, with a settling wait per trial and a nominal lag of 4.25 clocks
+taken off. The search takes about 398 ms. `benches/trim_model.py`
 runs the same search on the model in CI (row trim_select), and
 `make trim-transistors` runs the controller itself against the transistor
 filter. The datasheet (`doc/datasheet.rst`) gives the procedure, its timing
