@@ -42,8 +42,8 @@ dtmos_leak bounds it.
 ## Results
 
 Figures from the whole `make signoff` (every configuration in `signoff/`)
-that `.ci/run` made on a clean clone of commit 6858df9 on 2026-12-25. The
-macro's rows took 912 s of it on 8 cores. Every transistor figure is
+that `.ci/run` made on a clean clone of commit 759fe83 on 2026-12-25. The
+macro's rows took 600 s of it on 8 cores. Every transistor figure is
 extracted: the five cells (cdu, ota, rgm, trim, caps) are drawn, and the rows
 simulate their extracted netlists with the macro's top level and the benches
 around them. Each row is judged at the corners shown; tt is 1.1 V and 27 C,
@@ -72,8 +72,8 @@ margins.
 | startup: supply ramp to settled | 34.0 / 40.5 / 26.9 ms | 50 ms | met |
 | model_f0: the model's f0 against the transistors', selected code | 0.066 / 0.028 / 0.054 % (model against extracted) | 3% | met |
 | trim_logic_bench: failed checks of the trim controller's bench and reset test | 0 (RTL in Icarus) | 0 | met |
-| trim_logic_setup: worst setup slack, slow and fast Liberty, 5% derate | 24,402 ns (routed) | at least 0 | met |
-| trim_logic_hold: worst hold slack, the same | 0.133 ns (routed) | at least 0 | met |
+| trim_logic_setup: worst setup slack, slow and fast Liberty, 5% derate | 24,400 ns (routed) | at least 0 | met |
+| trim_logic_hold: worst hold slack, the same | 0.208 ns (routed) | at least 0 | met |
 | trim_logic_route: router, DRC and antenna violations | 0 (routed) | 0 | met |
 | dtmos_leak (own row): 70 C | 1.15 / 1.53 / 0.99 % | 2% | met |
 | drift_gain (own row): 0-70 C, 1.0-1.2 V | +0.36..+0.40 / +0.33..+0.37 / +0.38..+0.43 dB | +-1 dB | met |
@@ -172,7 +172,7 @@ the sign-off of every configuration is `make signoff`, which first runs
 `build/layout/`), and `make blocks`
 prints the block figures at the three corners. CI (`.ci/run`) runs
 `make test`, `make signoff` and `make blocks`, then prints `signoff/pending`;
-on a clean clone of commit 73b5b27 with an empty HOME it took 22 minutes on
+on a clean clone of commit 759fe83 with an empty HOME it took 24 minutes on
 8 cores.
 `make sar` runs the trim controller's bench and reset test in Icarus
 (`benches/sar_tb.sh`, the row trim_logic_bench), and `make test` lints the
