@@ -13,7 +13,7 @@ CODES = list(range(32))
 
 
 def controller_parameters():
-    """Nominal outside lag and half step, in clocks, as the trim controller has them."""
+    """Nominal lag and half step, in clocks, as the trim controller has them."""
     text = (spice.ROOT / "rtl/trim_sar.sv").read_text()
     found = dict(re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", text))
     missing = [name for name in ("LAG_QUARTERS", "HALF_STEP_CYCLES") if name not in found]
@@ -44,14 +44,14 @@ def main():
             print(f"lag_at_f0_cycles = {lags[below] + share*(lags[below + 1] - lags[below]):.3f}")
 
     # the search on the model's phase at the tone
-    code, trials = biquad.search(lambda trial: models[trial].phase_at_tone(), lag_nominal, half_step)
+    code, _ = biquad.search(lambda trial: models[trial].phase_at_tone(), lag_nominal, half_step)
     print(f"selected_code = {code}")
-    print(f"model_selected_f0 = {models[code].f0():.4f}")
+    print(f"model_selected_f0 = {f0[code]:.4f}")
 
     # transistors at the selected code
-    f0 = spice.filter_f0(folder, header, netlist, code, supply)
-    print(f"selected_f0_hz = {f0:.4f}")
-    print(f"selected_err_pct = {100*abs(f0/biquad.TONE_HZ - 1):.4f}")
+    f0_selected = spice.filter_f0(folder, header, netlist, code, supply)
+    print(f"selected_f0_hz = {f0_selected:.4f}")
+    print(f"selected_err_pct = {100*abs(f0_selected/biquad.TONE_HZ - 1):.4f}")
 
 
 if __name__ == "__main__":

@@ -243,9 +243,10 @@ def search(phase_of_code, lag_nominal, half_step):
     """The production search, MSB first, on the phase at each trial code.
 
     phase_of_code(code) is the output's phase against the tone in radians. A
-    bit stays set while the output, less the nominal lag outside the loop,
-    lags, or leads by no more than half a step, as the trim controller
-    decides from four edges. Returns the code and the trial codes.
+    bit stays set while the output, less the nominal lag (the lag that a
+    filter whose f0 is the tone shows), lags, or leads by no more than half a
+    step, as the trim controller decides from four edges. Returns the code
+    and the trial codes.
     """
     code = 0
     trials = []

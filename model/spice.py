@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .biquad import TONE_HZ
+
 ROOT = Path(__file__).resolve().parent.parent
-TONE_HZ = 75.0
 NOISE_POINTS = "dec 10 0.5 200"
 
 # ngspice settings of the sign-off runs; the decks source benches from the root
