@@ -133,7 +133,7 @@ In production test a 0.5 nA, 75 Hz tone drives iin, two comparators in the
 tester square the tone and the current that bp sinks, and the trim controller
 (`rtl/trim_sar.sv`, 32.768 kHz) searches the code MSB first from the sign of
 the phase, with a settling wait per trial and a nominal lag of 4.25 clocks
-taken off. The search takes about 398 ms. `benches/trim_model.py`
+taken off. The search takes about 398 ms (the controller's bench in Icarus). `benches/trim_model.py`
 runs the same search on the model in CI (row trim_select), and
 `make trim-transistors` runs the controller itself against the transistor
 filter. The datasheet (`doc/datasheet.rst`) gives the procedure, its timing
@@ -144,8 +144,8 @@ and both sets of results.
 | pin | function |
 |---|---|
 | VDD, VSS | 1.0 to 1.2 V supply |
-| iin | input current into n, the drain of a self-cascoded lvt diode (0.18 to 0.30 V over the corners) |
-| bp | band-pass output, sinks I_OB + i_BP from a current-mirror input at VDD; needs about 0.45 V |
+| iin | input current into n, the drain of a self-cascoded lvt diode (0.19 to 0.30 V over the corners, as its twin p reads in the headroom bench of the run above, extracted) |
+| bp | band-pass output, sinks I_OB + i_BP from a current-mirror input at VDD; the bench's load drops 0.23 to 0.49 V (headroom bench, same run, extracted) |
 | iref | 5 nA PTAT reference current into the macro |
 | b0..b4 | trim code, CMOS levels (1 = VDD); code 13 is the design centre |
 
