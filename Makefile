@@ -55,14 +55,13 @@ signoff: layout
 	  signoff run $$config || exit 1; \
 	done
 
-# block benches that no row judges, at every corner
-BLOCK_BENCHES := noise_cdu noise_ota noise_rgm gout headroom
+# block benches that no row judges, at every corner, in one call that
+# extracts the drawn cells once and runs the benches side by side
+BLOCK_BENCHES := noise_cdu noise_ota noise_rgm noise_split gout headroom
+BLOCK_JOBS ?= 8
 blocks:
-	@for bench in $(BLOCK_BENCHES); do \
-	  for corner in tt ss_cold ff_hot; do \
-	    signoff sim signoff/rowan_biquad.toml $$bench --corner $$corner | grep "^$$bench " || exit 1; \
-	  done; \
-	done
+	signoff sim signoff/rowan_biquad.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j $(BLOCK_JOBS) \
+	  --out build/blocks
 
 # the shortest benches at the crossings, outside CI; spec/table.md holds the results
 CROSSING_BENCHES := func gout gm_slope dtmos headroom

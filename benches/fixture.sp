@@ -9,6 +9,13 @@ biref VDD iref i = 5n*(temper + 273.15)/300.15
 rref iref 0 10g
 cref iref 0 1p
 
+* the reference's shot noise 2qI, white: 2kT/(qI) is 10.346 MOhm at any
+* temperature for the PTAT 5 nA, shorted by a zero-volt source whose noise
+* current a CCCS copies into iref; all three carry no DC
+rrefn refn 0 10.346meg
+vrefn refn 0 0
+frefn iref 0 vrefn 1
+
 * code pins through 1 kOhm; code_pins.sp sets the code, and each pin ramps
 * with the supply once the code is set
 vb0 b0d 0 dc 0 pwl(0 0 1m 0)

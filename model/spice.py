@@ -79,6 +79,9 @@ vvdd VDD 0 dc {supply}
 biref VDD iref i = 5n*(temper + 273.15)/300.15
 rref iref 0 10g
 cref iref 0 1p
+rrefn refn 0 10.346meg
+vrefn refn 0 0
+frefn iref 0 vrefn 1
 vb0 b0 0 dc 0
 vb1 b1 0 dc 0
 vb2 b2 0 dc 0
@@ -271,6 +274,7 @@ btemp tmon 0 v=temper
 rtemp tmon 0 1meg
 iin 0 iin dc 0 ac 1
 .include {root}/benches/fixture.sp
+hsense nout 0 vsense 1
 
 .control
 {body}

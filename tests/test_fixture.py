@@ -8,7 +8,7 @@ BENCHES = ROOT / "benches"
 FIXTURE = BENCHES / "fixture.sp"
 
 # elements that only the fixture may hold
-FIXTURE_ELEMENTS = ["rsh", "csh", "biref", "rref", "cref", "vb0", "vb1", "vb2", "vb3", "vb4",
+FIXTURE_ELEMENTS = ["rsh", "csh", "biref", "rref", "cref", "rrefn", "vrefn", "frefn", "vb0", "vb1", "vb2", "vb3", "vb4",
                     "rb0", "rb1", "rb2", "rb3", "rb4", "xdut", "vsense", "xload"]
 
 

@@ -1,0 +1,132 @@
+"""Command of bench noise_split: the input-referred noise by block and by device."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import spice  # noqa: E402
+
+BAND = (0.5, 150.0)
+LOW_BAND_END = 2.0
+TOP_DEVICES = 10
+
+# block of each instance path below the macro; the rest is the bench's
+BLOCKS = [("xdut.xtrim.", "trim"), ("xdut.xcdta.xcdu.", "cdu"), ("xdut.xcdta.xota.", "ota"),
+          ("xdut.xra.", "rgm_a"), ("xdut.xrb.", "rgm_b"), ("xdut.", "macro")]
+
+BODY = """source benches/trim_search.sp
+set code_value = $trim_code
+set code_level = $trim_corner_vdd
+source benches/code_pins.sp
+echo "split_code = $trim_code"
+set sqrnoise
+noise v(nout) iin dec 65 {low} {high} 1
+setplot noise1
+set filetype = ascii
+write split.raw
+"""
+
+
+def read_raw(path):
+    """Vectors of an ascii raw file, by name."""
+    text = path.read_text()
+    head, _, data = text.partition("Values:\n")
+    count = int(re.search(r"^No\. Variables: (\d+)", head, re.MULTILINE).group(1))
+    points = int(re.search(r"^No\. Points: (\d+)", head, re.MULTILINE).group(1))
+    names = re.findall(r"^\t\d+\t(\S+)\t", head.partition("Variables:\n")[2], re.MULTILINE)
+    words = data.split()
+    if len(names) != count or len(words) != points*(count + 1):
+        raise spice.SimulationError(f"{path.name}: garbled raw file")
+    # each point starts with its index
+    rows = np.array([float(word) for word in words]).reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(rows)):
+        raise spice.SimulationError(f"{path.name}: garbled raw file")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def band_power(frequency, density):
+    """Integral over the band; the last density is held to its end."""
+    power = np.trapezoid(density, frequency)
+    return power + density[-1]*(BAND[1] - frequency[-1])
+
+
+def device_of(name):
+    """Instance path and kind (white or flicker) of a contribution vector, or None."""
+    match = re.fullmatch(r"onoise\.m\.(\S+)\.m(sky130_\w+)(\.1overf)?", name)
+    if match:
+        return match.group(1), match.group(2), "flicker" if match.group(3) else "total"
+    match = re.fullmatch(r"onoise_(\w+?)(_1overf)?", name)
+    if match and not name.endswith("_thermal") and match.group(1) != "spectrum":
+        return match.group(1), "resistor", "flicker" if match.group(2) else "total"
+    return None
+
+
+def block_of(path):
+    for prefix, block in BLOCKS:
+        if path.startswith(prefix):
+            return block
+    return "bench"
+
+
+def main():
+    header, netlist, folder = spice.environment()
+    body = BODY.format(low=BAND[0], high=BAND[1])
+    log = spice.run(spice.FILTER.format(header=header, netlist=netlist, root=spice.ROOT, body=body),
+                    "split", folder)
+    code = spice.values(log, "split").get("code")
+    if code is None:
+        raise spice.SimulationError("split: no trim code in the log")
+    vectors = read_raw(folder / "split.raw")
+    frequency = vectors["frequency"]
+    gain = vectors["onoise_spectrum"]/vectors["inoise_spectrum"]
+
+    # each device's share of the input-referred power, white and flicker apart
+    devices = {}
+    for name, density in vectors.items():
+        found = device_of(name)
+        if not found:
+            continue
+        path, model, kind = found
+        entry = devices.setdefault(path, {"model": model, "total": None, "flicker": 0.0})
+        entry[kind] = band_power(frequency, density/gain)
+    missing = [path for path, entry in devices.items() if entry["total"] is None or entry["total"] < 0]
+    if not devices or missing:
+        raise spice.SimulationError(f"split: no device contributions ({', '.join(missing[:3])})")
+
+    total = band_power(frequency, vectors["inoise_spectrum"])
+    low = frequency <= LOW_BAND_END
+    low_power = np.trapezoid(vectors["inoise_spectrum"][low], frequency[low])
+    summed = sum(entry["total"] for entry in devices.values())
+    flicker = sum(entry["flicker"] for entry in devices.values())
+    print(f"trim_code = {int(code)}")
+    print(f"in_rms_pa = {1e12*np.sqrt(total):.3f}")
+    print(f"device_sum_pa = {1e12*np.sqrt(summed):.3f}")
+    print(f"white_pa = {1e12*np.sqrt(summed - flicker):.3f}")
+    print(f"flicker_pa = {1e12*np.sqrt(flicker):.3f}")
+    print(f"low_band_pct = {100*low_power/total:.1f}")
+
+    blocks = {}
+    for path, entry in devices.items():
+        share = blocks.setdefault(block_of(path), [0.0, 0.0])
+        share[0] += entry["total"]
+        share[1] += entry["flicker"]
+    for block, (power, block_flicker) in sorted(blocks.items(), key=lambda item: -item[1][0]):
+        print(f"{block}_pa = {1e12*np.sqrt(power):.3f}")
+        print(f"{block}_white_pa = {1e12*np.sqrt(power - block_flicker):.3f}")
+        print(f"{block}_flicker_pa = {1e12*np.sqrt(block_flicker):.3f}")
+
+    # largest devices, named by path and model (extracted cells number theirs)
+    ranked = sorted(devices.items(), key=lambda item: -item[1]["total"])[:TOP_DEVICES]
+    print("largest devices: path, model, total / white / flicker pA")
+    for path, entry in ranked:
+        white = entry["total"] - entry["flicker"]
+        print(f"  {path} {entry['model']} {1e12*np.sqrt(entry['total']):.2f} / "
+              f"{1e12*np.sqrt(white):.2f} / {1e12*np.sqrt(entry['flicker']):.2f}")
+
+
+if __name__ == "__main__":
+    main()
