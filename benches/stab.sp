@@ -1,4 +1,4 @@
-* stab: phase margin of the filter loop, trimmed, Tian probe between RGM b and p
+* stab: phase margins of the filter loop and of RGM a's own loop, trimmed, Tian probes
 .include ../cells/cdta.spice
 .include stab_top.spice
 
@@ -28,32 +28,33 @@ set code_value = $trim_code
 set code_level = $trim_corner_vdd
 source benches/code_pins.sp
 
-* The filter loop is the only loop with gain. The local loops are current
-* mirrors, which have no feedback amplifier and need no probe.
+* Two loops have gain: the filter loop, probed between RGM b's on and p, and
+* RGM a closed on itself (in = on = z), probed between its on and z. The rest
+* are current mirrors, which have no feedback amplifier.
+set probe_v = vprobe
+set probe_i = iprobe
+set probe_in = p
+set probe_out = pb
+source benches/tian.sp
+set filter_pm = $tian_pm
+echo "filter loop unity at $tian_unity Hz"
 
-* voltage injection, tv = -v(pb)/v(p)
-alter @iin[acmag] = 0
-alter @v.xdut.xstab.vprobe[acmag] = 1
-ac dec 50 1 100k
-let tv = -v(xdut.xstab.pb)/v(xdut.xstab.p)
-set voltage_run = $curplot
+set probe_v = vprobea
+set probe_i = iprobea
+set probe_in = z
+set probe_out = za
+source benches/tian.sp
+set rgm_a_pm = $tian_pm
+echo "RGM a loop unity at $tian_unity Hz"
 
-* current injection into p, ti = -i/(i + 1) with i flowing from pb to p
-alter @v.xdut.xstab.vprobe[acmag] = 0
-alter @i.xdut.xstab.iprobe[acmag] = 1
-ac dec 50 1 100k
-let forward = -i(v.xdut.xstab.vprobe)
-let ti = -forward/(forward + 1)
-
-* Tian's combination, loop gain T with 1 + T in the denominator
-let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
-let loop_mag = mag(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac f_unity when loop_mag=1 fall=1
-meas ac phase_unity find loop_phase at=f_unity
-let low_gain = loop_mag[0]
-let pm = 180 + phase_unity
-echo "loop gain at 1 Hz $&low_gain, unity at $&f_unity Hz"
+let pm_filter = $filter_pm
+let pm_rgm_a = $rgm_a_pm
+let pm = pm_filter
+if pm_rgm_a lt pm
+  let pm = pm_rgm_a
+end
+echo "pm_filter_deg = $&pm_filter"
+echo "pm_rgm_a_deg = $&pm_rgm_a"
 echo "pm_deg = $&pm"
 .endc
 .end

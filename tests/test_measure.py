@@ -175,10 +175,8 @@ LOOP = (CASES / "two_pole_loop.sp.in").read_text()
 
 
 def stab_measurement():
-    text = (ROOT / "benches/stab.sp").read_text()
-    start = text.index("* voltage injection")
-    end = text.index(".endc", start)
-    return text[start:end]
+    return "\n".join(["set probe_v = vprobe", "set probe_i = iprobe", "set probe_in = p",
+                      "set probe_out = pb", "source benches/tian.sp", 'echo "pm_deg = $tian_pm"'])
 
 
 @pytest.mark.parametrize("gain, first_pole, second_pole", [(100.0, 10.0, 1000.0), (30.0, 20.0, 200.0)])
@@ -195,4 +193,27 @@ def test_stab_known_two_pole_loop(tmp_path, gain, first_pole, second_pole):
         magnitude = gain / math.hypot(1, middle / first_pole) / math.hypot(1, middle / second_pole)
         low, high = (middle, high) if magnitude > 1 else (low, middle)
     margin = 180 - math.degrees(math.atan(low / first_pole) + math.atan(low / second_pole))
+    assert figure(log, "pm_deg") == pytest.approx(margin, abs=0.5)
+
+
+RESONANT = (CASES / "resonant_loop.sp.in").read_text()
+
+
+@pytest.mark.parametrize("q, pole", [(0.94, 1000.0), (1.5, 300.0)])
+def test_stab_known_resonant_loop(tmp_path, q, pole):
+    # T = B s/(s^2 + w0^2)/(1 + s/p): unity above w0, where the phase is
+    # -90 deg less the pole's lag, once folded from cph's unwrapped +270
+    w0 = 2 * math.pi * 75.0
+    cap = 1e-6 / w0
+    text = RESONANT.format(cap=cap, conductance=1e-6 / q, pole_cap=1 / (2 * math.pi * 1e6 * pole),
+                           measure=stab_measurement())
+    code, log = run(tmp_path, text)
+    assert code == 0, log[-2000:]
+    bandwidth = w0 / q
+    low, high = w0, 2 * math.pi * 1e5
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        magnitude = bandwidth * middle / (middle ** 2 - w0 ** 2) / math.hypot(1, middle / (2 * math.pi * pole))
+        low, high = (middle, high) if magnitude > 1 else (low, middle)
+    margin = 90 - math.degrees(math.atan(low / (2 * math.pi * pole)))
     assert figure(log, "pm_deg") == pytest.approx(margin, abs=0.5)

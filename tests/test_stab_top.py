@@ -1,4 +1,4 @@
-"""The stability bench's top level is the macro with only the loop probe added."""
+"""The stability bench's top level is the macro with only the loop probes added."""
 
 from pathlib import Path
 
@@ -12,7 +12,8 @@ def netlist(path):
 def test_stab_top_is_the_macro_plus_probe():
     macro = netlist(ROOT / "cells/rowan_biquad.spice")
     probed = [line for line in netlist(ROOT / "benches/stab_top.spice")
-              if not line.startswith(("vprobe ", "iprobe "))]
+              if not line.startswith(("vprobe ", "iprobe ", "vprobea ", "iprobea "))]
     probed = [line.replace("rowan_biquad_stab", "rowan_biquad").replace(" vref opb pb ", " vref opb p ")
+              .replace(" vref bp za ", " vref bp z ")
               for line in probed]
     assert probed == macro
