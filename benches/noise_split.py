@@ -72,6 +72,19 @@ def block_of(path):
     return "bench"
 
 
+def write_densities(path, frequency, gain, vectors):
+    """Input-referred density (A/rtHz) against frequency, total and by block."""
+    names = [name for _, name in BLOCKS] + ["bench"]
+    columns = {name: np.zeros_like(frequency) for name in names}
+    for name, density in vectors.items():
+        found = device_of(name)
+        if found and found[2] == "total":
+            columns[block_of(found[0])] += density/gain
+    table = np.column_stack([frequency, np.sqrt(vectors["inoise_spectrum"])]
+                            + [np.sqrt(columns[name]) for name in names])
+    np.savetxt(path, table, header="frequency total " + " ".join(names))
+
+
 def main():
     header, netlist, folder = spice.environment()
     body = BODY.format(low=BAND[0], high=BAND[1])
@@ -114,6 +127,7 @@ def main():
         share = blocks.setdefault(block_of(path), [0.0, 0.0])
         share[0] += entry["total"]
         share[1] += entry["flicker"]
+    write_densities(folder / "density.dat", frequency, gain, vectors)
     for block, (power, block_flicker) in sorted(blocks.items(), key=lambda item: -item[1][0]):
         print(f"{block}_pa = {1e12*np.sqrt(power):.3f}")
         print(f"{block}_white_pa = {1e12*np.sqrt(power - block_flicker):.3f}")

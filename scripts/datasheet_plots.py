@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the curve bench at the three corners and plots the datasheet's curves."""
+"""Runs the curve and noise split benches at the three corners and plots the datasheet's curves."""
 
 import re
 import subprocess
@@ -30,12 +30,18 @@ def corner_data(corner):
     code = int(re.search(r"^trim_code = (\d+)", log, re.MULTILINE).group(1))
     response = np.loadtxt(folder / "response.dat")
     noise = np.loadtxt(folder / "noise.dat")
+    split = OUT / "spec/noise_split" / corner / "density.dat"
+    if not split.is_file():
+        sys.exit(f"datasheet: the noise split bench wrote no densities at {corner}")
+    names = split.read_text().splitlines()[0].lstrip("# ").split()[1:]
+    densities = np.loadtxt(split)
     return {
         "code": code,
         "codes": figures(log, "f0_code"),
         "temps": figures(log, "f0_temp"),
         "response": (response[:, 0], response[:, 1]),
         "noise": (noise[:, 0], noise[:, 1]),
+        "blocks": (densities[:, 0], dict(zip(names, densities[:, 1:].T))),
     }
 
 
@@ -44,8 +50,9 @@ def plot(data, revision):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, 2, figsize=(8, 6), dpi=80)
-    response, temperature, noise, codes = axes.flat
+    figure, axes = plt.subplots(2, 3, figsize=(11, 6), dpi=80)
+    response, temperature, noise, codes, blocks, spare = axes.flat
+    spare.remove()
     for corner in CORNERS:
         item = data[corner]
         label = f"{corner}, code {item['code']}"
@@ -57,6 +64,12 @@ def plot(data, revision):
         code, f0 = item["codes"]
         codes.plot(code, f0, marker=".", label=corner)
 
+    # input-referred density by block at tt; blocks far below the total are left out
+    frequency, columns = data["tt"]["blocks"]
+    for name, density in columns.items():
+        if name == "total" or density.max() > 0.05*columns["total"].max():
+            blocks.loglog(frequency, 1e15*density, label=name, linestyle="-" if name == "total" else "--")
+
     response.set(xlabel="frequency (Hz)", ylabel="bp over iin (dB)", ylim=(-40, 5),
                  title="response at the trimmed code")
     temperature.axhspan(75*0.88, 75*1.12, color="0.9")
@@ -64,7 +77,8 @@ def plot(data, revision):
     noise.set(xlabel="frequency (Hz)", ylabel="fA/rtHz", title="input-referred noise density")
     codes.axhline(75, color="0.5", linewidth=0.8)
     codes.set(xlabel="code", ylabel="f0 (Hz)", title="f0 against code, 27 C, 1.1 V")
-    for axis in axes.flat:
+    blocks.set(xlabel="frequency (Hz)", ylabel="fA/rtHz", title="input-referred noise by block, tt")
+    for axis in (response, temperature, noise, codes, blocks):
         axis.grid(True, which="both", alpha=0.3)
         axis.legend(fontsize=7)
     figure.suptitle(f"Rowan-Biquad, extracted cells, make datasheet at {revision}", fontsize=9)
@@ -73,8 +87,8 @@ def plot(data, revision):
 
 
 def main():
-    command = ["signoff", "sim", "datasheet/rowan_biquad.toml", "curves", "--corner", ",".join(CORNERS),
-               "-j", "3", "--out", str(OUT.relative_to(ROOT))]
+    command = ["signoff", "sim", "datasheet/rowan_biquad.toml", "curves", "noise_split",
+               "--corner", ",".join(CORNERS), "-j", "6", "--out", str(OUT.relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT)
     if result.returncode != 0:
         sys.exit("datasheet: signoff sim of the curve bench failed")
