@@ -57,7 +57,7 @@ signoff: layout
 
 # block benches that no row judges, at every corner, in one call that
 # extracts the drawn cells once and runs the benches side by side
-BLOCK_BENCHES := noise_cdu noise_ota noise_rgm noise_split gout headroom
+BLOCK_BENCHES := noise_cdu noise_ota noise_rgm noise_split gout headroom compliance on_loss
 BLOCK_JOBS ?= 8
 blocks:
 	signoff sim signoff/rowan_biquad.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j $(BLOCK_JOBS) \

@@ -24,9 +24,12 @@ op
 
 * A saturated weak-inversion device needs about 4 U_T across it. The bottom
 * device of a self-cascode runs linear by design, so only its top device is
-* listed.
+* listed. The trim legs are such bottom devices, near 3 U_T under their lvt
+* cascode, so each output's legs are listed with their cascode as one stack
+* from VSS, which saturates at 4 U_T like a single device, and the cascode
+* on its own.
 let floor = 4*1.380649e-23*(v(tmon) + 273.15)/1.602177e-19
-let margins = vector(13)
+let margins = vector(21)
 let margins[0] = v(xdut.z) - v(xdut.xcdta.xcdu.fz) - floor
 let margins[1] = v(VDD) - v(xdut.xcdta.xcdu.m) - floor
 let margins[2] = v(xdut.xcdta.xcdu.m) - v(xdut.z) - floor
@@ -40,8 +43,16 @@ let margins[9] = v(xdut.xrb.gon) - v(xdut.p) - floor
 let margins[10] = v(xdut.xcdta.xota.t1) - v(xdut.xcdta.xota.s1) - floor
 let margins[11] = v(xdut.xra.t1) - v(xdut.xra.s1) - floor
 let margins[12] = v(xdut.xrb.t1) - v(xdut.xrb.s1) - floor
+let margins[13] = v(xdut.ib_ota) - floor
+let margins[14] = v(xdut.ib_ota) - v(xdut.xtrim.ota_c) - floor
+let margins[15] = v(xdut.ib_ra) - floor
+let margins[16] = v(xdut.ib_ra) - v(xdut.xtrim.ra_c) - floor
+let margins[17] = v(xdut.ib_rb) - floor
+let margins[18] = v(xdut.ib_rb) - v(xdut.xtrim.rb_c) - floor
+let margins[19] = v(xdut.ib_cdu) - floor
+let margins[20] = v(xdut.ib_cdu) - v(xdut.xtrim.cdu_c) - floor
 
-set legs = ( cdu_n_copy_cascode cdu_p_copy cdu_p_copy_cascode ra_on_copy_cascode ra_on_source_cascode ra_op_copy_cascode ota_xp_copy_cascode ota_xp_source_cascode rb_on_copy_cascode rb_on_source_cascode ota_tail_1_cascode ra_tail_1_cascode rb_tail_1_cascode )
+set legs = ( cdu_n_copy_cascode cdu_p_copy cdu_p_copy_cascode ra_on_copy_cascode ra_on_source_cascode ra_op_copy_cascode ota_xp_copy_cascode ota_xp_source_cascode rb_on_copy_cascode rb_on_source_cascode ota_tail_1_cascode ra_tail_1_cascode rb_tail_1_cascode trim_ota_legs trim_ota_cascode trim_ra_legs trim_ra_cascode trim_rb_legs trim_rb_cascode trim_cdu_legs trim_cdu_cascode )
 let k = 0
 foreach leg $legs
   let shown = 1e3*margins[k]
@@ -59,6 +70,14 @@ echo "z_v = $&z_v"
 echo "x_v = $&x_v"
 echo "p_v = $&p_v"
 echo "bp_v = $&bp_v"
+let shown = 1e3*v(xdut.xtrim.ota_c)
+echo "trim_ota_legs_vds_mv = $&shown"
+let shown = 1e3*v(xdut.xtrim.ra_c)
+echo "trim_ra_legs_vds_mv = $&shown"
+let shown = 1e3*v(xdut.xtrim.rb_c)
+echo "trim_rb_legs_vds_mv = $&shown"
+let shown = 1e3*v(xdut.xtrim.cdu_c)
+echo "trim_cdu_legs_vds_mv = $&shown"
 echo "headroom_mv = $&worst_mv"
 .endc
 .end

@@ -60,6 +60,16 @@ def main():
         print(f"q_model_t{grid_temp} = {grid.q():.4f}")
         print(f"gain_model_db_t{grid_temp} = {grid.gain_db():.4f}")
 
+    # block figures over temperature, so that the f0 drift splits by block:
+    # w0^2 = gm gmR/(C1 C2)
+    for grid_temp in RECORD_TEMPS:
+        grid = biquad.Biquad(figures[(grid_temp, code)])
+        print(f"gm_ns_t{grid_temp} = {1e9*grid.gm.k0:.3f}")
+        print(f"gmr_a_ns_t{grid_temp} = {1e9*grid.y_a.a:.3f}")
+        print(f"gmr_b_ns_t{grid_temp} = {-1e9*grid.gmr_b.k0:.3f}")
+        print(f"c1_pf_t{grid_temp} = {1e12*grid.c1.b:.3f}")
+        print(f"c2_pf_t{grid_temp} = {1e12*grid.c2.b:.3f}")
+
 
 if __name__ == "__main__":
     main()

@@ -1,5 +1,6 @@
 """Command of bench noise_split: the input-referred noise by block and by device."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -13,6 +14,8 @@ from model import spice  # noqa: E402
 BAND = (0.5, 150.0)
 LOW_BAND_END = 2.0
 TOP_DEVICES = 10
+CHARGE = 1.602177e-19
+REFERENCE_NA = 5.0
 
 # block of each instance path below the macro; the rest is the bench's
 BLOCKS = [("xdut.xtrim.", "trim"), ("xdut.xcdta.xcdu.", "cdu"), ("xdut.xcdta.xota.", "ota"),
@@ -121,6 +124,14 @@ def main():
     print(f"white_pa = {1e12*np.sqrt(summed - flicker):.3f}")
     print(f"flicker_pa = {1e12*np.sqrt(flicker):.3f}")
     print(f"low_band_pct = {100*low_power/total:.1f}")
+
+    # bp's noise current over the reference's, from the reference's own shot
+    # noise source at the band's low end (the same ratio holds for any noise
+    # that a chip's reference carries)
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    shot = 2*CHARGE*REFERENCE_NA*1e-9*(temp + 273.15)/300.15
+    print(f"reference_to_bp = {np.sqrt(vectors['onoise_rrefn'][0]/shot):.4f}")
+    print(f"reference_pa = {1e12*np.sqrt(devices['rrefn']['total']):.3f}")
 
     blocks = {}
     for path, entry in devices.items():

@@ -1,4 +1,5 @@
-# trim: reference diode and four 5-bit output mirrors in one unit array
+# trim: reference diode and four 5-bit output mirrors in one unit array, with
+# a row of lvt cascodes below it
 
 # Array of 20 rows by 22 columns of units in a ring of dummies. The cells are
 # taken in pairs through the array's centre, so every leg of an even number
@@ -17,6 +18,20 @@ set unit_width(ota) 2.5
 set unit_width(ra) 2.5
 set unit_width(rb) 2.5
 set unit_width(cdu) 2.5
+
+# cascode row below the array, in the order drawn
+set cascode_width 32
+set cascode_length 4
+set cascode_pitch 6.0
+set cascode_y -33.5
+set cascodes {}
+foreach output {ota ra} {
+    lappend cascodes {*}[lrepeat 5 $output]
+}
+lappend cascodes {*}[lrepeat 8 ref]
+foreach output {rb cdu} {
+    lappend cascodes {*}[lrepeat 5 $output]
+}
 
 # Every row has below it a substrate tap strip that also takes the sources,
 # then one metal2 track for each leg net in the row. Above the gates runs
@@ -40,9 +55,9 @@ proc via {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc device {name x y width length} {
+proc device {name x y width length {model nfet_01v8}} {
     box position [um $x] [um [expr {$y - 0.13}]]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name \
+    magic::gencell sky130::sky130_fd_pr__$model $name \
         w $width l $length nf 1 guard 0 topc 1 botc 0 full_metal 0
 }
 
@@ -144,7 +159,7 @@ for {set row -1} {$row <= $rows} {incr row} {
     set tracks {}
     for {set column 0} {$column < $columns} {incr column} {
         set name $net($row,$column)
-        if {$name ne "dummy" && $name ne "ref" && $name ni $tracks} {
+        if {$name ne "dummy" && $name ni $tracks} {
             lappend tracks $name
         }
     }
@@ -161,7 +176,8 @@ set array_top [expr {$base($rows) + 0.41}]
 
 # buses left of the array: iref, then each leg net
 set bus_x(iref) -1.5
-set bus_index 1
+set bus_x(ref) -2.5
+set bus_index 2
 foreach output $outputs {
     foreach leg {nb n0 n1 n2 n3 n4} {
         set bus_x(${output}_$leg) [expr {-1.5 - $bus_index * $bus_pitch}]
@@ -203,11 +219,6 @@ for {set row -1} {$row <= $rows} {incr row} {
                 via mcon [expr {$x + 0.145}] $tap 0.085
                 # gate to source
                 rect metal1 [expr {$x + $length}] [expr {$top - 0.2}] [expr {$x + $length + 0.55}] [expr {$top + 0.39}]
-            }
-            ref {
-                incr total_units
-                # diode: drain to gate
-                rect metal1 [expr {$x + 0.03}] [expr {$top - 0.2}] [expr {$x + 0.5}] [expr {$top + 0.39}]
             }
             default {
                 incr total_units
@@ -308,6 +319,7 @@ foreach output $outputs {
     }
     set drain_line($output) [list [expr {$switch_x - 1.2}] $drain_low [expr {$switch_x - 0.8}] [expr {$y - $switch_pitch + 1.0}]]
     rect metal1 {*}$drain_line($output)
+    set switch_low($output) $drain_low
     set y [expr {$y + 1.5}]
 }
 set switch_top $y
@@ -316,6 +328,84 @@ set switch_top $y
 rect psd [expr {$switch_x + 1.9}] 0 [expr {$switch_x + 2.31}] $switch_top
 rect psc [expr {$switch_x + 2.02}] 0.1 [expr {$switch_x + 2.19}] [expr {$switch_top - 0.1}]
 rect locali [expr {$switch_x + 1.94}] 0 [expr {$switch_x + 2.27}] $switch_top
+
+# cascode row: drains and sources down to one metal2 track a net, gates on
+# one metal1 strip that meets the iref bus
+set track_names {ib_ota ib_ra ib_rb ib_cdu ota_c ra_c rb_c cdu_c ref_n}
+set cascode_left 1.0
+set cascode_right [expr {$cascode_left + ([llength $cascodes] - 1) * $cascode_pitch + $cascode_length + 0.58}]
+set jog_x(ota) [expr {$switch_x - 9.0}]
+set jog_x(ra) [expr {$switch_x - 10.0}]
+set jog_x(rb) [expr {$switch_x - 11.0}]
+set jog_x(cdu) [expr {$switch_x - 12.0}]
+foreach name $track_names {
+    set y [expr {$cascode_y - 1.0 - 0.6 * [lsearch $track_names $name]}]
+    set cascode_track_y($name) $y
+    set cascode_track($name) [list [expr {$jog_x(cdu) - 0.3}] $y [expr {$cascode_right + 0.3}] [expr {$y + 0.32}]]
+    rect metal2 {*}$cascode_track($name)
+}
+set index 0
+foreach output $cascodes {
+    set x [expr {$cascode_left + $index * $cascode_pitch}]
+    device cascode_${output}_$index $x $cascode_y $cascode_width $cascode_length nfet_01v8_lvt
+    set top [expr {$cascode_y + $cascode_width}]
+    if {$output eq "ref"} {
+        set drain_net ""
+        set source_net ref_n
+        # diode: drain to gate
+        rect metal1 [expr {$x + 0.03}] [expr {$top - 0.2}] [expr {$x + 0.5}] [expr {$top + 0.39}]
+    } else {
+        set drain_net ib_$output
+        set source_net ${output}_c
+    }
+    set source [expr {$x + $cascode_length + 0.435}]
+    set track $cascode_track_y($source_net)
+    rect metal1 [expr {$source - 0.16}] $track [expr {$source + 0.16}] [expr {$cascode_y + 0.1}]
+    via via1 $source [expr {$track + 0.16}] 0.13
+    if {$drain_net ne ""} {
+        set track $cascode_track_y($drain_net)
+        rect metal1 [expr {$x - 0.015}] $track [expr {$x + 0.305}] [expr {$cascode_y + 0.1}]
+        via via1 [expr {$x + 0.145}] [expr {$track + 0.16}] 0.13
+    }
+
+    # tap column to the right, up into the array's bottom tap strip, so that
+    # no cascode diffusion is more than 15 um from a tap
+    set tap_x [expr {$x + $cascode_length + 1.1}]
+    set tap_bottom [expr {$cascode_track_y(ref_n) - 1.5}]
+    rect psd $tap_x $tap_bottom [expr {$tap_x + 0.41}] 0.41
+    rect psc [expr {$tap_x + 0.12}] [expr {$cascode_y + 0.5}] [expr {$tap_x + 0.29}] [expr {$cascode_y + $cascode_width - 0.5}]
+    rect locali [expr {$tap_x + 0.04}] $tap_bottom [expr {$tap_x + 0.37}] 0.37
+    incr index
+}
+set strip_low [expr {$cascode_y + $cascode_width + 0.16}]
+set strip_high [expr {$cascode_y + $cascode_width + 0.9}]
+rect metal1 [expr {$bus_x(iref) - 0.2}] $strip_low [expr {$cascode_right - 0.3}] $strip_high
+set middle [expr {($strip_low + $strip_high) / 2.0}]
+via via1 $bus_x(iref) $middle 0.13
+rect metal2 [expr {$bus_x(iref) - 0.225}] [expr {$middle - 0.165}] [expr {$bus_x(iref) + 0.225}] [expr {$middle + 0.165}]
+via via2 $bus_x(iref) $middle 0.14
+set bus_low(iref) [expr {min($bus_low(iref), $middle - 0.2)}]
+
+# reference bus down to its track
+set middle [expr {$cascode_track_y(ref_n) + 0.16}]
+via via2 $bus_x(ref) $middle 0.14
+set bus_low(ref) [expr {min($bus_low(ref), $middle - 0.2)}]
+
+# switch drain lines out to the left and down to their cascode tracks
+foreach output $outputs {
+    set low $switch_low($output)
+    rect metal1 [expr {$jog_x($output) - 0.15}] [expr {$low + 0.2}] [expr {$switch_x - 1.0}] [expr {$low + 0.5}]
+    set track $cascode_track_y(${output}_c)
+    rect metal1 [expr {$jog_x($output) - 0.15}] $track [expr {$jog_x($output) + 0.15}] [expr {$low + 0.5}]
+    via via1 $jog_x($output) [expr {$track + 0.16}] 0.13
+}
+
+# substrate tap under the cascode row, tied to the VSS rail
+set tap_y [expr {$cascode_track_y(ref_n) - 1.5}]
+rect psd -0.3 $tap_y [expr {$vss_x + 1.0}] [expr {$tap_y + 0.41}]
+rect psc -0.2 [expr {$tap_y + 0.12}] [expr {$vss_x + 0.9}] [expr {$tap_y + 0.29}]
+rect locali -0.3 [expr {$tap_y + 0.04}] [expr {$vss_x + 1.0}] [expr {$tap_y + 0.37}]
+rect mcon [expr {$vss_x + 0.2}] [expr {$tap_y + 0.12}] [expr {$vss_x + 0.8}] [expr {$tap_y + 0.29}]
 
 # buses
 foreach name [array names bus_x] {
@@ -327,7 +417,7 @@ foreach name [array names gate_bus] {
         [expr {$gate_bus($name) + 0.2}] [expr {[lindex $rows_used end] + 0.2}]]
     rect metal3 {*}$gate_bus_area($name)
 }
-rect metal1 $vss_x 0 [expr {$vss_x + 1.0}] $array_top
+rect metal1 $vss_x $tap_y [expr {$vss_x + 1.0}] $array_top
 
 # ports
 foreach name [array names gate_bus] {
@@ -335,16 +425,16 @@ foreach name [array names gate_bus] {
     label $name c metal3
 }
 foreach output $outputs {
-    box values {*}[lmap value $drain_line($output) {um $value}]
-    label ib_$output c metal1
+    box values {*}[lmap value $cascode_track(ib_$output) {um $value}]
+    label ib_$output c metal2
 }
 box values [um [expr {$bus_x(iref) - 0.2}]] [um $bus_low(iref)] [um [expr {$bus_x(iref) + 0.2}]] [um $bus_high(iref)]
 label iref c metal3
-box values [um $vss_x] [um 0] [um [expr {$vss_x + 1.0}]] [um $array_top]
+box values [um $vss_x] [um $tap_y] [um [expr {$vss_x + 1.0}]] [um $array_top]
 label VSS c metal1
 
 select top cell
-puts "trim: $total_units units, $total_dummies dummies, 24 switches,\
+puts "trim: $total_units units, $total_dummies dummies, 24 switches, [llength $cascodes] cascodes,\
     [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
 gds write build/layout/trim.gds
 quit -noprompt

@@ -14,6 +14,12 @@ BASE_UNITS = 52
 LEG_L = 8
 SWITCH_W = 1
 SWITCH_L = 0.5
+# cascode units: 5 an output and 8 on the reference, as 65 : 104 units
+# carry at code 13, so both sit at one V_DS at the centre of the range
+CASCODE_W = 32
+CASCODE_L = 4
+CASCODE_UNITS = 5
+REF_CASCODE_UNITS = 8
 MIM_UNIT = 30
 C1_UNITS = 44
 C2_UNITS = 88
@@ -35,24 +41,37 @@ def trim():
         "* of them follow the code through a single mirror. Each leg is repeated",
         "* unit devices, one instance a unit, which layout/trim.tcl places in a",
         "* common-centroid array.",
+        "*",
+        "* Each output's switches meet under a self-cascode whose gate is iref, and",
+        "* the reference diode has the same cascode, so every leg sits at one V_DS",
+        "* that VDD does not move. The cascode is nfet_01v8_lvt because its lower",
+        "* threshold lifts that V_DS to about 3 U_T (80 mV at tt in the headroom",
+        "* bench) with no bias of its own; an nfet_01v8 cascode of the same size",
+        "* would leave the legs near n U_T ln 3, about 1.3 U_T, by hand.",
         "",
         ".subckt trim VDD VSS iref b0 b1 b2 b3 b4 ib_ota ib_ra ib_rb ib_cdu",
         "",
         "* reference diode, 5 nA PTAT from the pin",
     ]
+    for index in range(REF_CASCODE_UNITS):
+        lines.append(fet(f"ref_c_{index}", "iref", "iref", "ref_n", "VSS", "nfet_01v8_lvt",
+                         CASCODE_W, CASCODE_L))
     for index in range(REF_UNITS):
-        lines.append(fet(f"ref_{index}", "iref", "iref", "VSS", "VSS", "nfet_01v8", REF_UNIT, LEG_L))
+        lines.append(fet(f"ref_{index}", "ref_n", "iref", "VSS", "VSS", "nfet_01v8", REF_UNIT, LEG_L))
     lines.append("")
     for out, unit in TRIM_OUTPUTS.items():
         # the base switch is gated by VDD, so every leg sees the same drop
         legs = [("base", "nb", BASE_UNITS, "VDD", "sbase")]
         legs += [(f"l{bit}", f"n{bit}", 1 << bit, f"b{bit}", f"s{bit}") for bit in range(5)]
         lines.append(f"* ib_{out}")
+        for index in range(CASCODE_UNITS):
+            lines.append(fet(f"{out}_c_{index}", f"ib_{out}", "iref", f"{out}_c", "VSS",
+                             "nfet_01v8_lvt", CASCODE_W, CASCODE_L))
         for leg, node, units, gate, switch in legs:
             for index in range(units):
                 lines.append(fet(f"{out}_{leg}_{index}", f"{out}_{node}", "iref", "VSS", "VSS",
                                  "nfet_01v8", unit, LEG_L))
-            lines.append(fet(f"{out}_{switch}", f"ib_{out}", gate, f"{out}_{node}", "VSS",
+            lines.append(fet(f"{out}_{switch}", f"{out}_c", gate, f"{out}_{node}", "VSS",
                              "nfet_01v8", SWITCH_W, SWITCH_L))
         lines.append("")
     lines.append(".ends trim")
