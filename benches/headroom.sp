@@ -70,6 +70,8 @@ echo "z_v = $&z_v"
 echo "x_v = $&x_v"
 echo "p_v = $&p_v"
 echo "bp_v = $&bp_v"
+let i_ob_na = 1e9*i(vsense)
+echo "i_ob_na = $&i_ob_na"
 let shown = 1e3*v(xdut.xtrim.ota_c)
 echo "trim_ota_legs_vds_mv = $&shown"
 let shown = 1e3*v(xdut.xtrim.ra_c)

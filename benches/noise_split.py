@@ -62,6 +62,10 @@ def device_of(name):
     match = re.fullmatch(r"onoise\.m\.(\S+)\.m(sky130_\w+)(\.1overf)?", name)
     if match:
         return match.group(1), match.group(2), "flicker" if match.group(3) else "total"
+    # a kit resistor is a subcircuit, whose R elements ngspice names r.PATH
+    match = re.fullmatch(r"onoise_r\.([\w.]+?)(_1overf)?", name)
+    if match and not name.endswith("_thermal"):
+        return match.group(1), "resistor", "flicker" if match.group(2) else "total"
     match = re.fullmatch(r"onoise_(\w+?)(_1overf)?", name)
     if match and not name.endswith("_thermal") and match.group(1) != "spectrum":
         return match.group(1), "resistor", "flicker" if match.group(2) else "total"
@@ -102,9 +106,15 @@ def main():
 
     # each device's share of the input-referred power, white and flicker apart
     devices = {}
+    unread = []
     for name, density in vectors.items():
         found = device_of(name)
         if not found:
+            # a MOS device's parts (.id, .igd and so on) are in its total
+            part = re.fullmatch(r"onoise\.m\.\S+\.msky130_\w+\.\w+", name)
+            if name.startswith("onoise") and name != "onoise_spectrum" and not part \
+                    and not name.endswith("_thermal"):
+                unread.append(name)
             continue
         path, model, kind = found
         entry = devices.setdefault(path, {"model": model, "total": None, "flicker": 0.0})
@@ -112,12 +122,16 @@ def main():
     missing = [path for path, entry in devices.items() if entry["total"] is None or entry["total"] < 0]
     if not devices or missing:
         raise spice.SimulationError(f"split: no device contributions ({', '.join(missing[:3])})")
+    if unread:
+        raise spice.SimulationError(f"split: contributions of no known kind ({', '.join(unread[:3])})")
 
     total = band_power(frequency, vectors["inoise_spectrum"])
     low = frequency <= LOW_BAND_END
     low_power = np.trapezoid(vectors["inoise_spectrum"][low], frequency[low])
     summed = sum(entry["total"] for entry in devices.values())
     flicker = sum(entry["flicker"] for entry in devices.values())
+    if abs(summed/total - 1) > 0.01:
+        raise spice.SimulationError(f"split: the devices sum to {summed/total:.3f} of the total")
     print(f"trim_code = {int(code)}")
     print(f"in_rms_pa = {1e12*np.sqrt(total):.3f}")
     print(f"device_sum_pa = {1e12*np.sqrt(summed):.3f}")
