@@ -33,14 +33,7 @@ set channel_width(z) 1.0
 set stub_width 2.0
 set bus_width 3.0
 
-proc area {x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
+source layout/core/draw.tcl
 
 proc channel_net {gap} {
     expr {$gap % 2 == 0 ? "x" : "z"}

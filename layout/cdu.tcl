@@ -12,14 +12,7 @@ set band 0.5
 set track 0.3
 set riser 0.4
 
-proc area {x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
+source layout/core/draw.tcl
 
 proc centred {layer x y width height} {
     rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \

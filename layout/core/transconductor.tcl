@@ -19,14 +19,7 @@ set stub_width 0.28
 set channel_margin 1.5
 set ring_margin 2.0
 
-proc area {x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
+source layout/core/draw.tcl
 
 proc grid {value} {
     expr {round($value * 200) / 200.0}
