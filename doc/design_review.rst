@@ -24,7 +24,8 @@ fix taken (or the reason for none) and the test or run that covers it now.
        paths. The first cut does not apply the 2,000 um^2 gate area rule,
        because larger L raises V_SG and with it the well current
      - ``noise`` bench at every corner, block ``.noise`` benches
-       (``noise_cdu``, ``noise_ota``, ``noise_rgm``) at 1 Hz and 10 Hz. Open
+       (``noise_cdu``, ``noise_ota``, ``noise_rgm``) at 1 Hz and 10 Hz, and
+       the split by block and device (``noise_split``). Open, 17.8, 17.1 and 20.0 pA at tt, ss_cold and ff_hot, whole run of commit 511de7c
    * - DTMOS leakage bounded by V_SG
      - pnp and drain current both follow exp(V_SG/UT), so a V_SG limit does
        not bound their ratio, which is worst at ss and 70 C
@@ -51,13 +52,16 @@ fix taken (or the reason for none) and the test or run that covers it now.
      - A sign-only search returns the largest code under 75 Hz
      - serious
      - The bench search checks the code above its result and keeps the
-       nearer one. The production procedure and its logic are not built yet
-     - ``trim_sweep`` and every trimmed bench. trim_select open
+       nearer one. The production procedure runs on the model in CI and
+       on transistors through ``make trim-transistors``
+     - ``trim_sweep`` and every trimmed bench. trim_select met
+       (0.17, 0.52 and 0.13% at tt, ss_cold and ff_hot, whole run of commit 511de7c)
    * - No lead decision, code judged before settling
      - A decision after one period reads the previous code
      - serious
-     - Belongs to the trim procedure and its logic, not built yet
-     - trim_logic_bench open
+     - The trim controller waits a settling time on every trial and
+       takes a nominal lag off the phase decision
+     - trim_logic_bench met (0 failed checks, whole run of commit 511de7c)
    * - Linearity judged by swing
      - HD3 depends on I_peak/I_T once gm follows the bias
      - serious
@@ -198,7 +202,7 @@ each. "Open" again means the covering row is on the pending list.
      - Fold diodes and copies at 640 um^2 of lvt, the n-path copy at
        480 um^2. Larger folds lowered the noise only a little and
        distorted op (design notes)
-     - noise at every corner. Open (17.5 pA at tt), gate_area open
+     - noise at every corner. Open (17.8 pA at tt), gate_area open
    * - S7 long lvt legs cost 5% of gmR each
      - V_A of about 5 V against I_T/gmR of 0.32 V
      - serious
@@ -228,7 +232,7 @@ each. "Open" again means the covering row is on the pending list.
        rewired loop). The lag that remains shows as about +0.4 dB at tt,
        and the OTA's bias was lowered so that Q stays near 0.94 (whole run
        of commit a372e36, extracted: +0.42 dB, Q 0.93 to 0.95)
-     - function_corners, drift_gain, drift_q. model_f0 open
+     - function_corners, drift_gain, drift_q. model_f0 met (0.027, 0.029 and 0.057%, whole run of commit 511de7c)
    * - S11 lvt mirror areas too small
      - A 1:1 mirror of 120 um^2 devices has 2.35% sigma
      - serious
@@ -307,7 +311,7 @@ tests or the scripts. Figures are schematic, with the drawn caps.
        Smaller folds for RGM b and the p path would cut the lag but need
        a second RGM cell and a redrawn CDU
      - function_corners, gain_mismatch, q_mismatch, drift_gain. model_f0
-       open
+       met (0.027, 0.029 and 0.057%, whole run of commit 511de7c)
    * - OTA trim unit narrower than the others
      - The OTA's 0.81 um trim unit sits in the narrow-width region, so
        I_ota/I_rgm moved -5.8% (tt), -4.3% (ss) and -7.2% (ff) from 0 to
@@ -322,10 +326,10 @@ tests or the scripts. Figures are schematic, with the drawn caps.
        unshaped. Its shot noise alone adds 2.9 pA (18.23 against 18.0 pA
        at tt)
      - moderate
-     - None yet. The reference is the host's, and the noise row is already
-       open; its pending line says that the figure leaves the reference's
-       noise out
-     - noise. Open
+     - The fixture's reference now carries its shot noise, a 10.346 MOhm
+       resistor (2kT/(qI) for the PTAT 5 nA) shorted by a zero-volt
+       source whose current a CCCS copies into iref
+     - noise (open), ``noise_split`` (reference_pa, reference_to_bp)
    * - Pending list and README from the first build
      - dtmos_leak and gain_mismatch listed as missed, the README showing the
        input at p and C1 = 160 pF
@@ -336,9 +340,9 @@ tests or the scripts. Figures are schematic, with the drawn caps.
      - RGM a is closed on itself (in = on = z), and the stab bench probes
        only the filter loop
      - minor
-     - None. By hand its unity gain lies near gmR/(2 pi C1), about 80 Hz,
-       with about 1 deg of fold lag there
-     - not covered
+     - A second Tian probe breaks RGM a's on from z, and the row takes the
+       smaller margin (review of the drawn core)
+     - stability (pm_rgm_a_deg)
    * - gm_slope at a fixed 0.3 V
      - The macro's vref is 0.41 V at ss, 0 C, 1.0 V and 0.29 V at ff, 70 C,
        so the RGM tails had about 0.1 V more than in the filter
@@ -349,6 +353,68 @@ tests or the scripts. Figures are schematic, with the drawn caps.
    * - RGM b's on cascode into p at ff, 70 C
      - Its top device has 97 mV (3.3 U_T) with p at 0.184 V
      - minor
-     - None. p is a diode node of about 120 nS, and the leg's 0.14 nS of
-       output conductance loses 0.1% there
-     - ``headroom`` in ``make crossings``
+     - Not mended. The ``on_loss`` bench prints the leg's current loss at
+       p (review of the drawn core)
+     - ``headroom`` and ``on_loss`` in ``make blocks``, pending
+       rb_on_copy_region
+
+Review of the drawn core
+------------------------
+
+A reading review of commit 107a9eb, the five leaf cells drawn and the
+noise row missed, found the items below. Each now has a run or a test.
+Figures are from the whole run of commit 511de7c (extracted) unless an
+entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - Noise bench's reference ideal
+     - The noise row left out what a real reference adds, about 2.9 pA
+       at tt through I_OB/I_ref
+     - serious
+     - The fixture's reference carries its shot noise. ``noise_split``
+       prints bp's noise over the reference's (reference_to_bp), which
+       the datasheet quotes
+     - noise (open), ``noise_split``
+   * - RGM a's own loop
+     - The stability row's text names every local loop, and the bench
+       probed only the loop through RGM b and p
+     - moderate
+     - Second probe between RGM a's on and z, the row takes the smaller
+       margin, known-answer test on a resonant loop
+     - stability, ``test_stab_top.py``, ``test_measure.py``. Met,
+       53.5 deg at worst (ff_hot), RGM a's loop 83.8 to 84.8 deg
+   * - f0 against supply
+     - f0 rose 2.9% from 1.0 to 1.2 V at 27 C (14.5%/V), because the
+       trim legs' V_DS followed VDD through the blocks' pfet diodes, and
+       0 to 70 C moved f0 by 17 to 18%
+     - moderate
+     - lvt self-cascodes on the four trim outputs and the reference diode,
+       the trim legs in the headroom bench, the temperature drift split by
+       block from the model's figures at 0, 27 and 70 C (design notes)
+     - f0_drift, ``headroom``, ``model``. Met, 8.5% at worst (ff_hot), f0 +0.48 to +0.55% from 1.0 to 1.2 V at 27 C
+   * - Device out of its region at a judged corner
+     - RGM b's on-copy cascode into p had -17 mV against 4 U_T at ff_hot
+     - minor
+     - Not mended. ``on_loss`` prints the leg's current loss with its
+       drain at p, and the pending list holds it with that figure. The
+       trim cascodes of the row above sit under their floor at ss_cold
+       and are listed the same way
+     - ``headroom`` and ``on_loss`` in ``make blocks``, pending
+       rb_on_copy_region and trim_cascode_region. 0.32, 0.43 and 0.27% (``make blocks`` of the same run)
+   * - Documents ahead of the runs
+     - The README claimed under 100 nW with no run at the highest code
+       and 1.2 V, the datasheet called the macro drawn while only its
+       five leaf cells are, and this table marked met rows open
+     - minor
+     - The power bench also prints the power at code 31 and 1.2 V, the
+       README and datasheet quote the measured figures and say what is
+       drawn, and every entry here names its state and run
+     - power (p_top_nw), this table
