@@ -330,9 +330,9 @@ committed.
      - 14.63 pA
      - 8.77 / 11.71
      - 97 nW
-     - the switch's noise is left out by the models. With 4kT/R added
-       by hand ff_hot reads 30.4 pA, and the line no longer follows the
-       trim code or temperature
+     - the models leave the switch's noise out. With a 4kT/R source
+       across the switch in a one-off deck ff_hot reads 30.4 pA, and the
+       line no longer follows the trim code or temperature
    * - 7. Twice and four times the gate area on every bias-line device
      - 16.74 / 15.93 pA
      - 11.33 / 12.32 (twice)
