@@ -49,15 +49,30 @@ layout:
 	  grep "^$$cell:" build/layout/$$cell.log || true; \
 	done
 
+# The drawn cells' configurations run beside the macro's, each into its own
+# log, which is printed once it ends; any failure fails the target.
+MACRO_CONFIG := signoff/rowan_biquad.toml
 signoff: layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff-logs
+	@running=""; \
+	for config in $(filter-out $(MACRO_CONFIG),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config >build/signoff-logs/$$name.log 2>&1 & running="$$running $$!:$$config"; \
+	done; \
+	echo "== signoff run $(MACRO_CONFIG)"; \
+	signoff run $(MACRO_CONFIG); status=$$?; \
+	for entry in $$running; do \
+	  config=$${entry#*:}; \
+	  wait $${entry%%:*} || status=1; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/signoff-logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # block benches that no row judges, at every corner, in one call that
-# extracts the drawn cells once and runs the benches side by side
-BLOCK_BENCHES := noise_cdu noise_ota noise_rgm noise_split gout headroom compliance on_loss
+# extracts the drawn cells once and runs the benches side by side, listed
+# longest first
+BLOCK_BENCHES := compliance on_loss noise_split headroom noise_cdu noise_ota noise_rgm gout
 BLOCK_JOBS ?= 8
 blocks:
 	signoff sim signoff/rowan_biquad.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j $(BLOCK_JOBS) \

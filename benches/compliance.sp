@@ -40,12 +40,13 @@ else
 end
 
 * vsense sits between the load and bp, so its DC value pushes bp down from
-* the load's own level by that much
+* the load's own level by that much; 50 mV steps, then six halvings to
+* under 1 mV
 set push_good = 0
-let steps = floor($plain_bp/0.01)*$?peak_gain_db
+let steps = floor($plain_bp/0.05)*$have_plain
 let k = 0
 while k lt steps
-  let tmp = $push_good + 0.01
+  let tmp = $push_good + 0.05
   set push_try = "$&tmp"
   alter vsense dc = $push_try
   source benches/peak.sp

@@ -191,12 +191,13 @@ writes `doc/response.png`. The tests are
 
 the sign-off of every configuration is `make signoff`, which first runs
 `make layout` (each Magic script in `layout/` writes its cell's GDS to
-`build/layout/`), and `make blocks` prints the block figures at the three
-corners in one `signoff sim` call, which extracts the drawn cells once and
-runs the benches side by side (`BLOCK_JOBS`, 8 by default). CI (`.ci/run`)
-runs `make test`, `make signoff` and `make blocks`, then prints
-`signoff/pending`; on a clean clone of commit 79cb9d8 with an empty HOME
-it took 28.5 minutes on 8 cores.
+`build/layout/`), then runs the drawn cells' configurations beside the
+macro's and prints their logs once the macro's ends. `make blocks` prints
+the block figures at the three corners in one `signoff sim` call, which
+extracts the drawn cells once and runs the benches side by side
+(`BLOCK_JOBS`, 8 by default). CI (`.ci/run`) runs `make test`, `make
+signoff` and `make blocks`, then prints `signoff/pending`; on a clean clone
+of commit 79cb9d8 with an empty HOME it took 28.5 minutes on 8 cores.
 `make sar` runs the trim controller's bench and reset test in Icarus
 (`benches/sar_tb.sh`, the row trim_logic_bench), and `make test` lints the
 controller with Verilator. `make flow` runs the controller through the stock
