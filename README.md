@@ -197,7 +197,7 @@ the block figures at the three corners in one `signoff sim` call, which
 extracts the drawn cells once and runs the benches side by side
 (`BLOCK_JOBS`, 8 by default). CI (`.ci/run`) runs `make test`, `make
 signoff` and `make blocks`, then prints `signoff/pending`; on a clean clone
-of commit 79cb9d8 with an empty HOME it took 28.5 minutes on 8 cores.
+of commit 5d48657 with an empty HOME it took 23 minutes on 8 cores.
 `make sar` runs the trim controller's bench and reset test in Icarus
 (`benches/sar_tb.sh`, the row trim_logic_bench), and `make test` lints the
 controller with Verilator. `make flow` runs the controller through the stock
