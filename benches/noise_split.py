@@ -58,10 +58,12 @@ def band_power(frequency, density):
 
 
 def device_of(name):
-    """Instance path and kind (white or flicker) of a contribution vector, or None."""
-    match = re.fullmatch(r"onoise\.m\.(\S+)\.m(sky130_\w+)(\.1overf)?", name)
+    """Instance path, model and kind (total, flicker or part) of a contribution vector, or None."""
+    match = re.fullmatch(r"onoise\.m\.(\S+)\.m(sky130_\w+)(\.\w+)?", name)
     if match:
-        return match.group(1), match.group(2), "flicker" if match.group(3) else "total"
+        # a MOS device's parts other than flicker (.id, .igd and so on) are in its total
+        kind = {None: "total", ".1overf": "flicker"}.get(match.group(3), "part")
+        return match.group(1), match.group(2), kind
     # a kit resistor is a subcircuit, whose R elements ngspice names r.PATH
     match = re.fullmatch(r"onoise_r\.([\w.]+?)(_1overf)?", name)
     if match and not name.endswith("_thermal"):
@@ -79,15 +81,10 @@ def block_of(path):
     return "bench"
 
 
-def write_densities(path, frequency, gain, vectors):
+def write_densities(path, frequency, total, columns):
     """Input-referred density (A/rtHz) against frequency, total and by block."""
     names = [name for _, name in BLOCKS] + ["bench"]
-    columns = {name: np.zeros_like(frequency) for name in names}
-    for name, density in vectors.items():
-        found = device_of(name)
-        if found and found[2] == "total":
-            columns[block_of(found[0])] += density/gain
-    table = np.column_stack([frequency, np.sqrt(vectors["inoise_spectrum"])]
+    table = np.column_stack([frequency, np.sqrt(total)]
                             + [np.sqrt(columns[name]) for name in names])
     np.savetxt(path, table, header="frequency total " + " ".join(names))
 
@@ -104,21 +101,24 @@ def main():
     frequency = vectors["frequency"]
     gain = vectors["onoise_spectrum"]/vectors["inoise_spectrum"]
 
-    # each device's share of the input-referred power, white and flicker apart
+    # each device's share of the input-referred power, white and flicker
+    # apart, and each block's input-referred density
     devices = {}
+    columns = {name: np.zeros_like(frequency) for name in [name for _, name in BLOCKS] + ["bench"]}
     unread = []
     for name, density in vectors.items():
         found = device_of(name)
         if not found:
-            # a MOS device's parts (.id, .igd and so on) are in its total
-            part = re.fullmatch(r"onoise\.m\.\S+\.msky130_\w+\.\w+", name)
-            if name.startswith("onoise") and name != "onoise_spectrum" and not part \
-                    and not name.endswith("_thermal"):
+            if name.startswith("onoise") and name != "onoise_spectrum" and not name.endswith("_thermal"):
                 unread.append(name)
             continue
         path, model, kind = found
+        if kind == "part":
+            continue
         entry = devices.setdefault(path, {"model": model, "total": None, "flicker": 0.0})
         entry[kind] = band_power(frequency, density/gain)
+        if kind == "total":
+            columns[block_of(path)] += density/gain
     missing = [path for path, entry in devices.items() if entry["total"] is None or entry["total"] < 0]
     if not devices or missing:
         raise spice.SimulationError(f"split: no device contributions ({', '.join(missing[:3])})")
@@ -152,7 +152,7 @@ def main():
         share = blocks.setdefault(block_of(path), [0.0, 0.0])
         share[0] += entry["total"]
         share[1] += entry["flicker"]
-    write_densities(folder / "density.dat", frequency, gain, vectors)
+    write_densities(folder / "density.dat", frequency, vectors["inoise_spectrum"], columns)
     for block, (power, block_flicker) in sorted(blocks.items(), key=lambda item: -item[1][0]):
         print(f"{block}_pa = {1e12*np.sqrt(power):.3f}")
         print(f"{block}_white_pa = {1e12*np.sqrt(power - block_flicker):.3f}")
