@@ -556,10 +556,12 @@ self-cascoded lvt diode of the CDU's p path, about 120 nS, so the leg's
 loss of output resistance costs little current. The ``on_loss`` bench
 measures it on a copy of RGM b held at the filter's levels, as the leg's
 current with its drain at p against 0.2 V above p. It reads 0.32% at tt,
-0.43% at ss_cold and 0.27% at ff_hot (schematic, commit 511de7c), and the
-case is on the pending list with that figure rather than mended. dtmos_leak at ss_lowcap, 1.89% against
-2%, is the thinnest margin of the run; the low capacitance makes the search
-pick code 7, and the smaller currents leave the wells' share larger.
+0.43% at ss_cold and 0.27% at ff_hot (schematic, commit 511de7c, and the
+same in ``make blocks`` of that commit's whole run, extracted), and the case
+is on the pending list with that figure rather than mended. dtmos_leak at
+ss_lowcap, 1.89% against 2%, is the thinnest margin of the run; the low
+capacitance makes the search pick code 7, and the smaller currents leave the
+wells' share larger.
 
 f0 followed the supply through the trim legs
 --------------------------------------------
