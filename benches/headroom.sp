@@ -29,13 +29,13 @@ op
 * from VSS, which saturates at 4 U_T like a single device, and the cascode
 * on its own.
 let floor = 4*1.380649e-23*(v(tmon) + 273.15)/1.602177e-19
-let margins = vector(21)
+let margins = vector(23)
 let margins[0] = v(xdut.z) - v(xdut.xcdta.xcdu.fz) - floor
 let margins[1] = v(VDD) - v(xdut.xcdta.xcdu.m) - floor
 let margins[2] = v(xdut.xcdta.xcdu.m) - v(xdut.z) - floor
 let margins[3] = v(xdut.z) - v(xdut.xra.fon) - floor
 let margins[4] = v(xdut.xra.gon) - v(xdut.z) - floor
-let margins[5] = v(bp) - v(xdut.xra.fop) - floor
+let margins[5] = v(bp) - v(xdut.s) - floor
 let margins[6] = v(xdut.x) - v(xdut.xcdta.xota.fxp) - floor
 let margins[7] = v(xdut.xcdta.xota.gxp) - v(xdut.x) - floor
 let margins[8] = v(xdut.p) - v(xdut.xrb.fon) - floor
@@ -51,8 +51,10 @@ let margins[17] = v(xdut.ib_rb) - floor
 let margins[18] = v(xdut.ib_rb) - v(xdut.xtrim.rb_c) - floor
 let margins[19] = v(xdut.ib_cdu) - floor
 let margins[20] = v(xdut.ib_cdu) - v(xdut.xtrim.cdu_c) - floor
+let margins[21] = v(xdut.s) - floor
+let margins[22] = v(VDD) - v(xdut.xsense.g) - floor
 
-set legs = ( cdu_n_copy_cascode cdu_p_copy cdu_p_copy_cascode ra_on_copy_cascode ra_on_source_cascode ra_op_copy_cascode ota_xp_copy_cascode ota_xp_source_cascode rb_on_copy_cascode rb_on_source_cascode ota_tail_1_cascode ra_tail_1_cascode rb_tail_1_cascode trim_ota_legs trim_ota_cascode trim_ra_legs trim_ra_cascode trim_rb_legs trim_rb_cascode trim_cdu_legs trim_cdu_cascode )
+set legs = ( cdu_n_copy_cascode cdu_p_copy cdu_p_copy_cascode ra_on_copy_cascode ra_on_source_cascode sense_cascode ota_xp_copy_cascode ota_xp_source_cascode rb_on_copy_cascode rb_on_source_cascode ota_tail_1_cascode ra_tail_1_cascode rb_tail_1_cascode trim_ota_legs trim_ota_cascode trim_ra_legs trim_ra_cascode trim_rb_legs trim_rb_cascode trim_cdu_legs trim_cdu_cascode sense_sink sense_booster_load )
 let k = 0
 foreach leg $legs
   let shown = 1e3*margins[k]
@@ -70,6 +72,10 @@ echo "z_v = $&z_v"
 echo "x_v = $&x_v"
 echo "p_v = $&p_v"
 echo "bp_v = $&bp_v"
+let s_v = v(xdut.s)
+echo "s_v = $&s_v"
+let g_v = v(xdut.xsense.g)
+echo "g_v = $&g_v"
 let i_ob_na = 1e9*i(vsense)
 echo "i_ob_na = $&i_ob_na"
 let shown = 1e3*v(xdut.xtrim.ota_c)

@@ -19,7 +19,11 @@ REFERENCE_NA = 5.0
 
 # block of each instance path below the macro; the rest is the bench's
 BLOCKS = [("xdut.xtrim.", "trim"), ("xdut.xcdta.xcdu.", "cdu"), ("xdut.xcdta.xota.", "ota"),
-          ("xdut.xra.", "rgm_a"), ("xdut.xrb.", "rgm_b"), ("xdut.", "macro")]
+          ("xdut.xra.", "rgm_a"), ("xdut.xrb.", "rgm_b"), ("xdut.xsense.", "sense"),
+          ("xdut.", "macro")]
+
+# the trim cell's legs are rows of numbered unit devices, listed as one
+UNIT_ARRAY = re.compile(r"(xdut\.xtrim\.x\w+?)_\d+")
 
 BODY = """source benches/trim_search.sp
 set code_value = $trim_code
@@ -159,8 +163,15 @@ def main():
         print(f"{block}_flicker_pa = {1e12*np.sqrt(block_flicker):.3f}")
 
     # largest devices, named by path and model (extracted cells number theirs)
-    ranked = sorted(devices.items(), key=lambda item: -item[1]["total"])[:TOP_DEVICES]
-    print("largest devices: path, model, total / white / flicker pA")
+    merged = {}
+    for path, entry in devices.items():
+        match = UNIT_ARRAY.fullmatch(path)
+        name = f"{match.group(1)}_*" if match else path
+        share = merged.setdefault(name, {"model": entry["model"], "total": 0.0, "flicker": 0.0})
+        share["total"] += entry["total"]
+        share["flicker"] += entry["flicker"]
+    ranked = sorted(merged.items(), key=lambda item: -item[1]["total"])[:TOP_DEVICES]
+    print("largest devices (unit rows as one): path, model, total / white / flicker pA")
     for path, entry in ranked:
         white = entry["total"] - entry["flicker"]
         print(f"  {path} {entry['model']} {1e12*np.sqrt(entry['total']):.2f} / "

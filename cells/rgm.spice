@@ -5,7 +5,7 @@
 * input, make gm follow the tail current. Each side drains into a
 * self-cascoded lvt diode and returns through self-cascoded lvt copies, so no
 * DTMOS drain reaches an output. on is the side-2 copy with its DC returned by
-* a self-cascoded pfet; op is the side-1 copy and sinks its DC from the load.
+* a self-cascoded pfet; op is a quarter-size side-1 copy.
 
 .subckt rgm VDD VSS in vref op on ib
 
@@ -36,8 +36,9 @@ xnonc on d2 fon VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 as=34.8 ad=34.8 ps=240
 xpon gon ib VDD VDD sky130_fd_pr__pfet_01v8 w=82 l=16 as=23.78 ad=23.78 ps=164.58 pd=164.58
 xponc on ib gon VDD sky130_fd_pr__pfet_01v8 w=200 l=1 as=58 ad=58 ps=400.58 pd=400.58
 
-* op: side-1 copy
-xnop fop d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=16 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xnopc op d1 fop VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
+* op: quarter-size side-1 copy, unused by this filter, that sinks from a
+* diode in the macro
+xnop fop d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=16 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xnopc op d1 fop VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 
 .ends rgm
