@@ -58,30 +58,30 @@ vpzc_c pzc_c 0 0
 vo1_g o1_g 0 0
 vo1_s o1_s 0 0
 vo1_d o1_d 0 0
-xo1 o1_d o1_g o1_s o1_g sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=4 as=58 ad=87 ps=401.16 pd=601.74
-xo1_q o1_c o1_g o1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={58/0.4624} mult={58/0.4624}
+xo1 o1_d o1_g o1_s o1_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=4 as=34.8 ad=52.2 ps=241.16 pd=361.74
+xo1_q o1_c o1_g o1_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={34.8/0.4624} mult={34.8/0.4624}
 vo1_c o1_c 0 0
 vo2_g o2_g 0 0
 vo2_s o2_s 0 0
 vo2_d o2_d 0 0
-xo2 o2_d o2_g o2_s o2_g sky130_fd_pr__pfet_01v8 w=400 l=0.2 nf=4 as=58 ad=87 ps=401.16 pd=601.74
-xo2_q o2_c o2_g o2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={58/0.4624} mult={58/0.4624}
+xo2 o2_d o2_g o2_s o2_g sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=4 as=34.8 ad=52.2 ps=241.16 pd=361.74
+xo2_q o2_c o2_g o2_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={34.8/0.4624} mult={34.8/0.4624}
 vo2_c o2_c 0 0
 voda_g oda_g 0 0
 voda_s oda_s 0 0
 voda_d oda_d 0 0
-xoda oda_d oda_g oda_s oda_g sky130_fd_pr__pfet_01v8 w=200 l=0.2 nf=2 as=29 ad=29 ps=200.58 pd=200.58
-xoda_q oda_c oda_g oda_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
+xoda oda_d oda_g oda_s oda_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=2 as=17.4 ad=17.4 ps=120.58 pd=120.58
+xoda_q oda_c oda_g oda_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
 voda_c oda_c 0 0
-xoda_qd oda_cd oda_g oda_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
+xoda_qd oda_cd oda_g oda_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
 voda_cd oda_cd 0 0
 vodb_g odb_g 0 0
 vodb_s odb_s 0 0
 vodb_d odb_d 0 0
-xodb odb_d odb_g odb_s odb_g sky130_fd_pr__pfet_01v8 w=200 l=0.2 nf=2 as=29 ad=29 ps=200.58 pd=200.58
-xodb_q odb_c odb_g odb_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
+xodb odb_d odb_g odb_s odb_g sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=2 as=17.4 ad=17.4 ps=120.58 pd=120.58
+xodb_q odb_c odb_g odb_s sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
 vodb_c odb_c 0 0
-xodb_qd odb_cd odb_g odb_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={29/0.4624} mult={29/0.4624}
+xodb_qd odb_cd odb_g odb_d sky130_fd_pr__pnp_05v5_W0p68L0p68 m={17.4/0.4624} mult={17.4/0.4624}
 vodb_cd odb_cd 0 0
 
 * RGM a, input well on z
