@@ -1,4 +1,5 @@
-* stab: phase margins of the filter loop and of RGM a's own loop, trimmed, Tian probes
+* stab: phase margins of the filter loop, RGM a's own loop and the sense
+* cell's booster loop, trimmed, Tian probes; the sense impedance
 .include ../cells/cdta.spice
 .include stab_top.spice
 
@@ -28,9 +29,10 @@ set code_value = $trim_code
 set code_level = $trim_corner_vdd
 source benches/code_pins.sp
 
-* Two loops have gain: the filter loop, probed between RGM b's on and p, and
-* RGM a closed on itself (in = on = z), probed between its on and z. The rest
-* are current mirrors, which have no feedback amplifier.
+* Three loops have gain: the filter loop, probed between RGM b's on and p,
+* RGM a closed on itself (in = on = z), probed between its on and z, and the
+* sense cell's booster. The rest are current mirrors, which have no feedback
+* amplifier.
 set probe_v = vprobe
 set probe_i = iprobe
 set probe_in = p
@@ -47,14 +49,52 @@ source benches/tian.sp
 set rgm_a_pm = $tian_pm
 echo "RGM a loop unity at $tian_unity Hz"
 
+* the sense cell's booster loop, at rest and with the cascode at the trough
+* of the largest signal, I_S less the 2.24 nA peak of a +1 dB sample
+set probe_v = xsense.vprobeb
+set probe_i = xsense.iprobeb
+set probe_in = xsense.gc
+set probe_out = xsense.g
+source benches/tian.sp
+set booster_pm = $tian_pm
+echo "booster loop unity at $tian_unity Hz"
+alter @i.xdut.xstab.itrough[dc] = 2.24n
+source benches/tian.sp
+set trough_pm = $tian_pm
+echo "booster loop at the trough unity at $tian_unity Hz"
+alter @i.xdut.xstab.itrough[dc] = 0
+
+* sense impedance against C2's reactance at f0, 1/(w0 C2), at f0 and 2 f0;
+* C2 from its own current and voltage in the same run
+alter @iin[acmag] = 0
+alter @i.xdut.xstab.iprobes[acmag] = 1
+ac lin 1 75 75
+let c2_now = mag(i(v.xdut.xstab.vprobes)/(v(xdut.xstab.x) - v(xdut.xstab.s)))/(2*pi*75)
+let zs_f0_pct = 100*2*pi*75*c2_now*mag(v(xdut.xstab.s)/(1 + i(v.xdut.xstab.vprobes)))
+let c2_pf = 1e12*c2_now
+echo "c2_pf = $&c2_pf"
+echo "zs_f0_pct = $&zs_f0_pct"
+set c2_farad = "$&c2_now"
+ac lin 1 150 150
+let zs_2f0_pct = 100*2*pi*75*$c2_farad*mag(v(xdut.xstab.s)/(1 + i(v.xdut.xstab.vprobes)))
+alter @i.xdut.xstab.iprobes[acmag] = 0
+echo "zs_2f0_pct = $&zs_2f0_pct"
+
 let pm_filter = $filter_pm
 let pm_rgm_a = $rgm_a_pm
+let pm_booster = $booster_pm
+let pm_trough = $trough_pm
 let pm = pm_filter
 if pm_rgm_a lt pm
   let pm = pm_rgm_a
 end
+if pm_booster lt pm
+  let pm = pm_booster
+end
 echo "pm_filter_deg = $&pm_filter"
 echo "pm_rgm_a_deg = $&pm_rgm_a"
+echo "pm_booster_deg = $&pm_booster"
+echo "pm_trough_deg = $&pm_trough"
 echo "pm_deg = $&pm"
 .endc
 .end
