@@ -10,31 +10,31 @@
 # tall devices, the nfet cascodes among them
 set upper {
     {VDD {
-        {xpb  pfet 46.8 16 1 {ib VDD} ib VDD}
-        {xt1  pfet 96 16 1 {t1 VDD} ib VDD}
-        {xt1c pfet 400 1 1 {s1 t1} ib VDD}
+        {xpb  pfet 64 16 1 {ib VDD} ib VDD}
+        {xt1  pfet 82 16 1 {t1 VDD} ib VDD}
+        {xt1c pfet 200 1 1 {s1 t1} ib VDD}
     }}
     {VSS {
         {xnxpc nfet 120 1 1 {fxp xp} d1 VSS}
         {xn1c  nfet 120 1 1 {e1 d1} d1 VSS}
     }}
     {z {
-        {xdz pfet 100 0.2 1 {z z} z z}
-        {xm1_xmda pfet 600 0.2 6 {d1 s1 d1 s1 s2 s1 d1} z z}
+        {xdz pfet 60 0.2 1 {z z} z z}
+        {xm1_xmda pfet 360 0.2 6 {d1 s1 d1 s1 s2 s1 d1} z z}
     }}
     {vref {
-        {xm2_xmdb pfet 600 0.2 6 {d2 s2 s1 s2 d2 s2 d2} vref vref}
-        {xdvref pfet 100 0.2 1 {vref vref} vref vref}
+        {xm2_xmdb pfet 360 0.2 6 {d2 s2 s1 s2 d2 s2 d2} vref vref}
+        {xdvref pfet 60 0.2 1 {vref vref} vref vref}
     }}
     {VSS {
         {xn2c  nfet 120 1 1 {d2 e2} d2 VSS}
         {xnxnc nfet 30 1 1 {xn fxn} d2 VSS}
     }}
     {VDD {
-        {xt2c pfet 400 1 1 {t2 s2} ib VDD}
-        {xt2  pfet 96 16 1 {VDD t2} ib VDD}
-        {xpxp pfet 96 16 1 {VDD gxp} ib VDD}
-        {xpxpc pfet 400 1 1 {gxp xp} ib VDD}
+        {xt2c pfet 200 1 1 {t2 s2} ib VDD}
+        {xt2  pfet 82 16 1 {VDD t2} ib VDD}
+        {xpxp pfet 82 16 1 {VDD gxp} ib VDD}
+        {xpxpc pfet 200 1 1 {gxp xp} ib VDD}
     }}
 }
 set upper_axis 3

@@ -15,7 +15,7 @@ set upper {
         {xt1c pfet 200 1 1 {s1 t1} ib VDD}
     }}
     {VSS {
-        {xnopc nfet 120 1 1 {fop op} d1 VSS}
+        {xnopc nfet 30 1 1 {fop op} d1 VSS}
         {xn1c  nfet 120 1 1 {e1 d1} d1 VSS}
     }}
     {in {
@@ -43,7 +43,7 @@ set upper_axis 3
 set lower {
     {VSS {
         {xdn1 nfet 40 16 1 {VSS VSS} VSS VSS}
-        {xnop nfet 40 16 1 {VSS fop} d1 VSS}
+        {xnop nfet 10 16 1 {VSS fop} d1 VSS}
         {xn1  nfet 40 16 1 {VSS e1} d1 VSS}
         {xn2  nfet 40 16 1 {e2 VSS} d2 VSS}
         {xnon nfet 40 16 1 {fon VSS} d2 VSS}
