@@ -21,8 +21,8 @@ def wells_to_source(text):
     return text
 
 
-def op_copy_short(text):
-    line = device_line(text, "        {xnop nfet 40 16 ")
+def xp_copy_short(text):
+    line = device_line(text, "        {xnxp nfet 40 16 ")
     return text.replace(line, line.replace(" 40 16 ", " 40 12 ", 1), 1)
 
 
@@ -58,10 +58,10 @@ FAULTS = {
         "Deliberate test bug: the n-wells of the OTA's pair device and degeneration",
         "half on z are tied to the common source s1 instead of the gate, so they",
         "lose the DTMOS threshold drop."]),
-    "rgm_op_copy_short": ("layout/rgm.tcl", op_copy_short, [
-        "Deliberate test bug: the drawn RGM's op copy xnop is 12 um long instead of",
-        "the 16 um of its fold diode, so op carries about 4/3 of on and the gain at",
-        "f0 rises by about 2.5 dB."]),
+    "ota_xp_copy_short": ("layout/ota.tcl", xp_copy_short, [
+        "Deliberate test bug: the drawn OTA's xp copy xnxp is 12 um long instead of",
+        "the 16 um of its fold diode xn1, so xp carries about 4/3 of the diode's",
+        "current. The OTA's gm, and with it the gain at f0, rises by about 2 dB."]),
     "cdu_n_copy_short": ("layout/cdu.tcl", n_copy_short, [
         "Deliberate test bug: the drawn CDU's n-path copy xnz is 12 um long instead",
         "of the 16 um of its diode xnn, so alpha_n, and with it the gain at f0, rises",
