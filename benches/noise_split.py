@@ -30,6 +30,9 @@ set code_value = $trim_code
 set code_level = $trim_corner_vdd
 source benches/code_pins.sp
 echo "split_code = $trim_code"
+op
+let tmp = i(vsense)
+echo "split_sink = $&tmp"
 set sqrnoise
 noise v(nout) iin dec 65 {low} {high} 1
 setplot noise1
@@ -78,6 +81,29 @@ def device_of(name):
     return None
 
 
+def sink_devices(netlist):
+    """Instances of the trim cell's sink leg: nfet_01v8 devices with a drain or
+    source on its port ib_s (the extracted cell numbers its devices)."""
+    lines = netlist.read_text().lower().splitlines()
+    start = next((index for index, line in enumerate(lines) if line.startswith(".subckt trim ")), None)
+    if start is None:
+        raise spice.SimulationError("split: no trim cell in the netlist")
+    ports = lines[start].split()[2:]
+    if "ib_s" not in ports:
+        raise spice.SimulationError("split: the trim cell has no port ib_s")
+    found = []
+    for line in lines[start + 1:]:
+        if line.startswith(".ends"):
+            break
+        words = line.split()
+        if len(words) > 5 and words[0].startswith("x") and words[5] == "sky130_fd_pr__nfet_01v8" \
+                and "ib_s" in (words[1], words[3]):
+            found.append(words[0])
+    if not found:
+        raise spice.SimulationError("split: no device on the trim cell's ib_s")
+    return found
+
+
 def block_of(path):
     for prefix, block in BLOCKS:
         if path.startswith(prefix):
@@ -98,9 +124,10 @@ def main():
     body = BODY.format(low=BAND[0], high=BAND[1])
     log = spice.run(spice.FILTER.format(header=header, netlist=netlist, root=spice.ROOT, body=body),
                     "split", folder)
-    code = spice.values(log, "split").get("code")
-    if code is None:
-        raise spice.SimulationError("split: no trim code in the log")
+    found = spice.values(log, "split")
+    code, sink = found.get("code"), found.get("sink")
+    if code is None or sink is None:
+        raise spice.SimulationError("split: no trim code or sink current in the log")
     vectors = read_raw(folder / "split.raw")
     frequency = vectors["frequency"]
     gain = vectors["onoise_spectrum"]/vectors["inoise_spectrum"]
@@ -150,6 +177,19 @@ def main():
     shot = 2*CHARGE*REFERENCE_NA*1e-9*(temp + 273.15)/300.15
     print(f"reference_to_bp = {np.sqrt(vectors['onoise_rrefn'][0]/shot):.4f}")
     print(f"reference_pa = {1e12*np.sqrt(devices['rrefn']['total']):.3f}")
+
+    # the sense cell's sink: its flicker at bp at 1 Hz against its own 2qI;
+    # bp's DC is the sink's current
+    sink_names = [f"onoise.m.xdut.xtrim.{name}.msky130_fd_pr__nfet_01v8.1overf"
+                  for name in sink_devices(netlist)]
+    missing = [name for name in sink_names if name not in vectors]
+    if missing:
+        raise spice.SimulationError(f"split: no flicker vector {missing[0]}")
+    sink_flicker = sum(vectors[name] for name in sink_names)
+    flicker_1hz = np.exp(np.interp(0.0, np.log(frequency), np.log(sink_flicker)))
+    print(f"sink_na = {1e9*sink:.3f}")
+    print(f"sink_flicker_1hz_fa = {1e15*np.sqrt(flicker_1hz):.2f}")
+    print(f"sink_shot_fa = {1e15*np.sqrt(2*CHARGE*sink):.2f}")
 
     blocks = {}
     for path, entry in devices.items():

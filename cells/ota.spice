@@ -1,14 +1,15 @@
 * ota: degenerated DTMOS OTA of the CDTA
 
-* The same core, folds and bias as rgm at the same current, so that gm = gmR:
-* with the output taken from C2's current, C2 = C1/Q^2 sets Q. xp is the
+* The same core and folds as rgm. Its bias diode is 4% wider than rgm's, so
+* its tails and gm run 4% under RGM a's: the gain at f0 is gm/gmR, and the
+* 4% takes back the +0.35 dB that the loop's excess phase adds. xp is the
 * side-1 copy with its DC returned by a self-cascoded pfet; xn is a
 * quarter-size side-2 copy that sinks from a diode in the macro.
 
 .subckt ota VDD VSS z vref xp xn ib
 
 * bias diode and self-cascoded copies
-xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
+xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=66.5 l=16 as=19.285 ad=19.285 ps=133.58 pd=133.58
 xt1 t1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=82 l=16 as=23.78 ad=23.78 ps=164.58 pd=164.58
 xt1c s1 ib t1 VDD sky130_fd_pr__pfet_01v8 w=200 l=1 as=58 ad=58 ps=400.58 pd=400.58
 xt2 t2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=82 l=16 as=23.78 ad=23.78 ps=164.58 pd=164.58

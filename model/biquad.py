@@ -5,10 +5,12 @@ holds it, with vref held. A transfer K at the tone becomes K0/(1 + s tau), so
 its phase there is the lag of its own poles, and an admittance or a small
 coupling becomes a + s b. Node z carries C1, RGM a, the CDU's output and the
 OTA's input, node x carries C2, the OTA's output and RGM b's input, and vref
-is a node of its own: the blocks push their signal into it and every
-transconductor reads against it. The input reaches z through alpha_n (with
-the input shunt), RGM b's on output reaches z through alpha_p, and RGM a's op
-copy is the output.
+is a node of its own: the blocks push their signal into it and the CDU, the
+OTA and RGM a read against it. C2 sits between x and s, which the sense cell
+holds, and RGM b reads x against s, so s is the model's ground for them. The
+input reaches z through alpha_n (with the input shunt), RGM b's on output
+reaches z through alpha_p, and the output is C2's current, passed to bp by
+the sense cell.
 """
 
 import math
@@ -19,9 +21,9 @@ import numpy as np
 TONE_HZ = 75.0
 CLOCK_HZ = 32768.0
 BAND_HZ = (0.5, 150.0)
-FIGURES = ["t_nz", "t_pz", "z_p", "y_cz", "y_oz", "y_ra", "y_c1", "g_ota", "t_op",
-           "y_ox", "y_rb", "y_c2", "t_bp", "y_on", "inj_n", "inj_p", "inj_z", "inj_x",
-           "r_z", "r_x", "r_p", "r_op", "y_r"]
+FIGURES = ["t_nz", "t_pz", "z_p", "y_cz", "y_oz", "y_ra", "y_c1", "g_ota",
+           "y_ox", "y_rb", "y_c2", "y_cx", "t_bp", "y_on", "t_s", "inj_n", "inj_p", "inj_z",
+           "inj_x", "r_z", "r_x", "r_p", "y_r"]
 
 
 class FigureError(ValueError):
@@ -80,12 +82,12 @@ class Biquad:
         self.alpha_p = Transfer.at_tone(value["t_pz"])       # p to z, the sign flip
         self.gm = Transfer.at_tone(value["g_ota"])           # OTA, z to x
         self.gmr_b = Transfer.at_tone(value["t_bp"])         # RGM b, x to p
-        self.gmr_op = Transfer.at_tone(value["t_op"])        # RGM a's op copy, z to bp
+        self.t_s = Transfer.at_tone(value["t_s"])            # sense cell, s to bp
         self.y_a = Linear.at_tone(value["y_ra"])             # RGM a as a resistor, gmR + sC
         self.c1 = Linear.at_tone(value["y_c1"])
-        self.c2 = Linear.at_tone(value["y_c2"])
+        self.c2 = Linear.at_tone(value["y_c2"])              # x to s
         self.g_z = Linear.at_tone(value["y_cz"] + value["y_oz"])
-        self.g_x = Linear.at_tone(value["y_ox"] + value["y_rb"])
+        self.g_x = Linear.at_tone(value["y_ox"] + value["y_rb"] + value["y_cx"])
 
         # p's split between the CDU's input and RGM b's on output
         self.y_p = Linear.at_tone(1/value["z_p"])
@@ -99,7 +101,6 @@ class Biquad:
         self.r_z = Linear.at_tone(value["r_z"])
         self.r_x = Linear.at_tone(value["r_x"])
         self.r_p = Linear.at_tone(value["r_p"])
-        self.r_op = Linear.at_tone(value["r_op"])
         self.y_r = Linear.at_tone(value["y_r"])
         self.checks()
 
@@ -110,7 +111,7 @@ class Biquad:
             (self.alpha_p.k0 > 0, "alpha_p must source into z"),
             (self.gm.k0 > 0, "the OTA's gm must be positive"),
             (self.gmr_b.k0 < 0, "RGM b's on must return -gmR"),
-            (self.gmr_op.k0 < 0, "RGM a's op must source +gmR"),
+            (self.t_s.k0 < 0, "bp must sink less as C2 pushes current into s"),
             (self.y_a.a > 0, "RGM a must load z"),
             (self.c1.b > 0 and self.c2.b > 0, "C1 and C2 must be positive"),
             (self.c1.b < self.c2.b, "C1 must be the smaller capacitor"),
@@ -134,7 +135,7 @@ class Biquad:
           x:    (sC2 + g_x) V_x = gm V_z + r_x V_r + J_x
           vref: y_r V_r = inj_n I_in + inj_p I_p + inj_z V_z + inj_x V_x + J_r
           p:    I_p = share_p (gmR_b V_x + r_p V_r + J_p)
-          out:  I_bp = gmR_op V_z + r_op V_r + J_out
+          out:  I_bp = t_s sC2 V_x + J_out
         """
         s = 2j*np.pi*np.atleast_1d(np.asarray(frequency, dtype=float))
         share = self.p_share(s)
@@ -154,8 +155,8 @@ class Biquad:
         drive = np.stack([self.alpha_n(s)*i_in + self.alpha_p(s)*p_j + j_z + zero,
                           j_x + zero,
                           self.inj_n(s)*i_in + self.inj_p(s)*p_j + j_r + zero], axis=-1)
-        v_z, _, v_r = np.moveaxis(np.linalg.solve(matrix, drive[..., None])[..., 0], -1, 0)
-        return self.gmr_op(s)*v_z + self.r_op(s)*v_r + j_out
+        _, v_x, _ = np.moveaxis(np.linalg.solve(matrix, drive[..., None])[..., 0], -1, 0)
+        return self.t_s(s)*self.c2(s)*v_x + j_out
 
     def h(self, frequency):
         """I_BP/I_in."""
@@ -163,10 +164,10 @@ class Biquad:
         return response if np.ndim(frequency) else complex(response[0])
 
     def outside_lag(self, frequency=TONE_HZ):
-        """Phase lag (rad) of the input path and the output copy, outside the loop."""
+        """Phase lag (rad) of the input path and the sense cell, outside the loop."""
         s = 2j*math.pi*frequency
-        ideal = self.alpha_n.k0*self.gmr_op.k0
-        return float(-np.angle(self.alpha_n(s)*self.gmr_op(s)/ideal))
+        ideal = self.alpha_n.k0*self.t_s.k0
+        return float(-np.angle(self.alpha_n(s)*self.t_s(s)/ideal))
 
     # figures
     def f0(self):
@@ -201,21 +202,20 @@ class Biquad:
 
         spectra holds short-circuit output noise with vref held: cz (CDU
         into z, with the input shunt), ox (OTA into x), rb (RGM b's on into
-        p), vr (into vref: its diode and the blocks' wells), ra and op (RGM a
-        into z and its op copy into bp) and od (op less ra), whose spread
-        gives the part of RGM a that its copy shares with its core.
+        p), vr (into vref: its diode and the blocks' wells), ra (RGM a into
+        z) and sb (the sense cell into bp with its sink, the trim cell's
+        reference diode and the reference, which reach bp unshaped).
         """
         frequency = spectra["frequency"]
         from_z = self.solve(frequency, j_z=1.0)
-        shared = (spectra["op"] + spectra["ra"] - spectra["od"])/2
-        rgm_a = spectra["op"] + np.abs(from_z)**2*spectra["ra"] + 2*np.real(from_z)*shared
         return {
             "frequency": frequency,
             "cdu": np.abs(from_z)**2*spectra["cz"],
             "ota": np.abs(self.solve(frequency, j_x=1.0))**2*spectra["ox"],
             "rgm_b": np.abs(self.solve(frequency, j_p=1.0))**2*spectra["rb"],
             "vref": np.abs(self.solve(frequency, j_r=1.0))**2*spectra["vr"],
-            "rgm_a": np.maximum(rgm_a, 0.0),
+            "rgm_a": np.abs(from_z)**2*spectra["ra"],
+            "sense": spectra["sb"],
         }
 
     def input_noise(self, spectra):

@@ -87,7 +87,7 @@ vb1 b1 0 dc 0
 vb2 b2 0 dc 0
 vb3 b3 0 dc 0
 vb4 b4 0 dc 0
-xtrim VDD 0 iref b0 b1 b2 b3 b4 ib_ota ib_ra ib_rb ib_cdu trim
+xtrim VDD 0 iref b0 b1 b2 b3 b4 ib_ota ib_ra ib_rb ib_cdu sn trim
 
 * DC levels of vref and p without their signal: 1 F and 1e15 ohm filters
 * pass the operating point and hold the tone at ground
@@ -116,28 +116,36 @@ vxp xp vr dc 0 ac 0
 xota VDD 0 zo vref xp xn ib_ota ota
 xdxn xn xn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* RGM a: in and on together, driven; op sinks from the output load
+* RGM a: in and on together, driven; op into its diode
 vra ra vr dc 0 ac 0
-xra VDD 0 ra vref op ra ib_ra rgm
-vsa opl op dc 0
-xload opl opl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xra VDD 0 ra vref opa ra ib_ra rgm
+xdopa opa opa VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* RGM b: in driven, on held at the CDU's p level, op into its diode
+* RGM b: in driven, read against the sense cell's s, on held at the CDU's p
+* level, op into its diode
 vrb rb vr dc 0 ac 0
 von on pr dc 0 ac 0
-xrb VDD 0 rb vref opb on ib_rb rgm
-xdop opb opb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xrb VDD 0 rb sn opb on ib_rb rgm
+xdop opb opb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* C1 and C2
+* sense cell on the trim cell's sink, a test current into s, bp into the
+* output load
+is 0 sn dc 0 ac 0
+xsense VDD 0 sn bps ib_cdu sense
+vsb bpl bps dc 0
+xload bpl bpl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+
+* C1, and C2 from x to s with its s plate held
 vc1 c1 vr dc 0 ac 0
 vc2 c2 vr dc 0 ac 0
-xcaps c1 c2 0 caps
+vcs cs 0 dc 0
+xcaps c1 c2 cs 0 caps
 
 * output noise currents as voltages, 1 V per A
 hcz ncz 0 vz 1
 hox nox 0 vxp 1
 hra nra 0 vra 1
-hop nop 0 vsa 1
+hsb nsb 0 vsb 1
 hrb nrb 0 von 1
 hvr nvr 0 vvref 1
 
@@ -186,13 +194,15 @@ AC_GROUPS = [
         ("t_pz", "i(vz)/1e-8"), ("z_p", "v(p)/1e-8"), ("inj_p", "i(vvref)/1e-8")]),
     ({"vz": 1, "vzo": 1, "vra": 1, "vc1": 1, "von": 1}, [
         ("y_cz", "-i(vz)"), ("y_oz", "-i(vzo)"), ("y_ra", "-i(vra)"), ("y_c1", "-i(vc1)"),
-        ("g_ota", "i(vxp)"), ("t_op", "i(vsa)"), ("y_on", "-i(von)"), ("inj_z", "i(vvref)")]),
+        ("g_ota", "i(vxp)"), ("y_on", "-i(von)"), ("inj_z", "i(vvref)")]),
     ({"vxp": 1, "vrb": 1, "vc2": 1}, [
-        ("y_ox", "-i(vxp)"), ("y_rb", "-i(vrb)"), ("y_c2", "-i(vc2)"), ("t_bp", "i(von)"),
-        ("inj_x", "i(vvref)")]),
+        ("y_ox", "-i(vxp)"), ("y_rb", "-i(vrb)"), ("y_c2", "i(vcs)"), ("y_cx", "-i(vc2) - i(vcs)"),
+        ("t_bp", "i(von)"), ("inj_x", "i(vvref)")]),
     ({"vvref": 1}, [
         ("r_z", "i(vz) + i(vzo) + i(vra)"), ("r_x", "i(vxp) + i(vrb)"), ("r_p", "i(von)"),
-        ("r_op", "i(vsa)"), ("y_r", "-i(vvref)")]),
+        ("y_r", "-i(vvref)")]),
+    ({"is": 1e-8}, [
+        ("t_s", "i(vsb)/1e-8")]),
 ]
 MEASURES = [measure for _, measures in AC_GROUPS for measure in measures]
 
@@ -224,8 +234,8 @@ def noise_body(code, supply):
     lines = [f"alter vb{bit} dc = {level}" for bit, level in enumerate(code_levels(code, supply))]
     lines.append(OPERATING_START)
     lines.append(OPERATING_POINT)
-    outputs = [("cz", "v(ncz)"), ("ox", "v(nox)"), ("ra", "v(nra)"), ("op", "v(nop)"),
-               ("rb", "v(nrb)"), ("od", "v(nop,nra)"), ("vr", "v(nvr)")]
+    outputs = [("cz", "v(ncz)"), ("ox", "v(nox)"), ("ra", "v(nra)"), ("sb", "v(nsb)"),
+               ("rb", "v(nrb)"), ("vr", "v(nvr)")]
     for key, output in outputs:
         lines += [f"noise {output} iin {NOISE_POINTS}", "setplot previous",
                   "let tmp_density = onoise_spectrum^2",
@@ -253,7 +263,7 @@ def block_noise(folder, header, netlist, code, supply):
     run(BLOCKS.format(header=header, netlist=netlist, supply=supply, body=noise_body(code, supply)),
         "noise", folder)
     spectra = {}
-    for key in ["cz", "ox", "ra", "op", "rb", "od", "vr"]:
+    for key in ["cz", "ox", "ra", "sb", "rb", "vr"]:
         data = np.loadtxt(folder / f"noise_{key}.dat")
         if data.ndim != 2 or len(data) < 20 or not np.all(np.isfinite(data)):
             raise SimulationError(f"noise: no usable spectrum for {key}")

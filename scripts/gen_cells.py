@@ -22,8 +22,10 @@ CASCODE_UNITS = 5
 REF_CASCODE_UNITS = 8
 MIM_UNIT = 30
 C1_UNITS = 44
-# C2 = C1/Q^2 with gm = gmR: 44/0.94^2 = 49.8 units
-C2_UNITS = 50
+# C2 = gm/gmR x C1/Q^2 with the OTA at 0.96 gmR, 48 units, and 12% more to
+# take back the rise of Q that the loop's excess phase gives (about 0.057
+# rad at f0, model bench at tt)
+C2_UNITS = 54
 # the sense cell's DC sink: an untrimmed leg of the reference mirror wired
 # straight to s, no switch and no cascode. Its noise reaches bp unshaped, so
 # its units have the reference units' W/L at four times their area, which

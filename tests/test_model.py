@@ -11,10 +11,10 @@ from model import biquad
 F0 = 75.0
 Q = 0.94
 C1 = 80e-12
-C2 = 160e-12
+C2 = C1/Q**2
 W0 = 2*math.pi*F0
 GMR = W0*C1/Q
-GM = Q**2*(C2/C1)*GMR
+GM = GMR
 
 
 def ideal(c1=C1, c2=C2, gm=GM, gmr=GMR, alpha_n=-1.0, lag=0.0):
@@ -23,7 +23,7 @@ def ideal(c1=C1, c2=C2, gm=GM, gmr=GMR, alpha_n=-1.0, lag=0.0):
     figures = {name: 0j for name in biquad.FIGURES}
     figures.update({
         "t_nz": alpha_n*cmath.exp(-1j*lag), "t_pz": 1.0, "z_p": 1e6,
-        "g_ota": gm, "t_bp": -gmr, "t_op": -gmr, "y_ra": gmr,
+        "g_ota": gm, "t_bp": -gmr, "t_s": -1.0, "y_ra": gmr,
         "y_c1": jw*c1, "y_c2": jw*c2, "y_r": 1e-6,
     })
     return figures
@@ -39,9 +39,9 @@ def test_written_answer():
 
 def test_capacitors_in_their_places():
     # a larger C1 lowers f0 and raises Q, since Q^2 goes with C1/C2
-    model = biquad.Biquad(ideal(c1=1.5*C1))
-    assert model.f0() == pytest.approx(F0/math.sqrt(1.5), rel=1e-3)
-    assert model.q() == pytest.approx(Q*math.sqrt(1.5), rel=5e-3)
+    model = biquad.Biquad(ideal(c1=1.1*C1))
+    assert model.f0() == pytest.approx(F0/math.sqrt(1.1), rel=1e-3)
+    assert model.q() == pytest.approx(Q*math.sqrt(1.1), rel=5e-3)
     assert model.gain_db() == pytest.approx(0.0, abs=0.01)
     model = biquad.Biquad(ideal(c1=C1, c2=C2, gm=GM*4))
     assert model.f0() == pytest.approx(2*F0, rel=1e-3)
@@ -65,13 +65,32 @@ def test_white_noise_at_z_refers_to_the_input():
     model = biquad.Biquad(ideal())
     frequency = [0.5*1.2**k for k in range(36)]
     density = 1e-26
-    spectra = {key: np.zeros(len(frequency)) for key in ["cz", "ox", "ra", "op", "rb", "od", "vr"]}
+    spectra = {key: np.zeros(len(frequency)) for key in ["cz", "ox", "ra", "sb", "rb", "vr"]}
     spectra["frequency"] = np.asarray(frequency)
     spectra["cz"] = np.full(len(frequency), density)
     total, shares = model.input_noise(spectra)
     expected = math.sqrt(density*(biquad.BAND_HZ[1] - biquad.BAND_HZ[0]))
     assert total == pytest.approx(expected, rel=0.01)
     assert shares["cdu"] == pytest.approx(expected, rel=0.01)
+
+
+def test_white_noise_at_bp_is_weighed_by_the_band_pass():
+    # 1/|H|^2 = 1 + (f0^2/(f b) - f/b)^2 with b = f0/Q, integrated by hand
+    model = biquad.Biquad(ideal())
+    frequency = [0.5*1.2**k for k in range(36)]
+    density = 1e-27
+    spectra = {key: np.zeros(len(frequency)) for key in ["cz", "ox", "ra", "sb", "rb", "vr"]}
+    spectra["frequency"] = np.asarray(frequency)
+    spectra["sb"] = np.full(len(frequency), density)
+    low, high = biquad.BAND_HZ
+    b = F0/Q
+    weight = ((high - low)*(1 - 2*F0**2/b**2) + F0**4/b**2*(1/low - 1/high)
+              + (high**3 - low**3)/(3*b**2))
+    total, shares = model.input_noise(spectra)
+    assert weight == pytest.approx(9970, rel=0.01)
+    assert total == pytest.approx(math.sqrt(density*weight), rel=0.01)
+    assert shares["sense"] == pytest.approx(total, rel=1e-9)
+    assert shares["cdu"] < 1e-3*total
 
 
 def test_search_ends_on_the_nearest_code():
