@@ -1,20 +1,27 @@
-# caps: C2 (88 units on x) and C1 (44 units on z), common centroid, dummy ring
+# caps: C1 (44 units, z to VSS) and C2 (50 units, s to x), common centroid, dummy ring
 
-# Array of 11 rows by 12 columns of used units, in a ring of dummies. C1 takes
-# the diagonals where (row + column) mod 3 is 2, four units in every row. The
-# pattern is point-symmetric about the array's centre, so both centroids fall
-# there.
-set rows 11
+# Array of 8 rows by 12 columns in a ring of dummies. The columns go in
+# pairs, and the pairs form a checkerboard with C1 where row + pair is even,
+# so a C2 unit faces C1 across the narrow column gap on one side only, not
+# two as in a plain checkerboard, which keeps x's sidewall coupling to VSS
+# down. Two opposite corners of the inner array are dummies, and (4, 7) and
+# (5, 6) next to the centre go from C1 to C2. That leaves 44 units of C1 and
+# 50 of C2, and the pattern stays point-symmetric about the array's centre,
+# so both centroids fall there.
+set rows 8
 set columns 12
 set pitch_x 33.0
 set pitch_y 35.0
 
 # unit as the generator draws it at w = l = 30, in um from its lower left:
-# m3 bottom plate 31.86 x 30.4, capm centred at (15.2, 15.2), bottom-plate
-# strip on m4 at x 31.36 to 31.84, y 0.06 to 30.34
+# m3 bottom plate 31.86 x 30.4, capm centred at (15.2, 15.2), top-plate
+# contact on m4 from y 0.4 to 30.0, bottom-plate strip on m4 at x 31.36 to
+# 31.84, y 0.06 to 30.34
 set unit_width 31.86
 set unit_height 30.4
 set centre 15.2
+set contact_bottom 0.4
+set contact_top 30.0
 set strip_right 31.6
 
 # Magic counts m4 over the capm as m4-to-m3 overlap (84 aF/um^2) on top of
@@ -23,36 +30,50 @@ set strip_right 31.6
 # the width to keep that error near 10 fF a unit.
 set contact_cover 10
 
-# Each gap between rows carries one m4 channel, x in even gaps and z in odd
-# ones, so every unit reaches its own net with a short stub and no wire
-# crosses another. x channels end on a bus at the left, z channels on one at
-# the right. The x channels are wider so that each net has about the same
-# wiring capacitance per unit, which keeps C1/C2 at 0.5 after extraction.
-set channel_width(x) 3.4
-set channel_width(z) 1.0
-set stub_width 2.0
-set bus_width 3.0
+# Each gap between rows carries an m3 tooth for the bottom plates with an m4
+# channel for the top plates stacked over it: VSS under z in even gaps, x
+# under s in odd ones. Every row lies between one gap of each kind, so each
+# unit reaches both of its nets with short stubs, and the only m4-over-m3
+# coupling the wiring adds sits across C1 or C2 itself. The x teeth end on a
+# spine at the left edge, the VSS teeth on one at the right, and each spine
+# carries its top-plate bus. Fringe to the substrate, not area, sets most of
+# the wiring's share of x and s, so the wires are narrow.
+set wire_width 0.5
+set stub_width 1.0
 
 source layout/core/draw.tcl
 
-proc channel_net {gap} {
-    expr {$gap % 2 == 0 ? "x" : "z"}
+# bottom-plate net of a gap or a unit
+proc gap_net {gap} {
+    expr {$gap % 2 == 0 ? "VSS" : "x"}
 }
 
-# channel above row gap, as {bottom top}
-proc channel {gap} {
-    global pitch_y unit_height channel_width
-    set width $channel_width([channel_net $gap])
-    set bottom [expr {$gap * $pitch_y + ($pitch_y + $unit_height - $width) / 2.0}]
-    list $bottom [expr {$bottom + $width}]
+proc bottom_net {kind} {
+    expr {$kind eq "c2" ? "x" : "VSS"}
 }
 
-proc unit_net {row column} {
+# middle of the gap above a row
+proc gap_middle {gap} {
+    global pitch_y unit_height
+    expr {$gap * $pitch_y + ($pitch_y + $unit_height) / 2.0}
+}
+
+proc unit_kind {row column} {
     global rows columns
     if {$row == 0 || $column == 0 || $row == $rows + 1 || $column == $columns + 1} {
         return dummy
     }
-    expr {($row + $column) % 3 == 2 ? "z" : "x"}
+    if {($row == 1 && $column == 1) || ($row == $rows && $column == $columns)} {
+        return dummy
+    }
+    set half_row [expr {$rows / 2}]
+    set half_column [expr {$columns / 2}]
+    if {($row == $half_row && $column == $half_column + 1) ||
+        ($row == $half_row + 1 && $column == $half_column)} {
+        return c2
+    }
+    set pair [expr {($column + 1) / 2}]
+    expr {($row + $pair) % 2 == 0 ? "c1" : "c2"}
 }
 
 file mkdir build/layout
@@ -61,97 +82,132 @@ load caps -silent
 box values 0 0 0 0
 
 # pattern check
-foreach net {x z} {
-    set count($net) 0
-    set row_sum($net) 0
-    set column_sum($net) 0
+foreach kind {c1 c2} {
+    set count($kind) 0
+    set row_sum($kind) 0
+    set column_sum($kind) 0
 }
 for {set row 1} {$row <= $rows} {incr row} {
     for {set column 1} {$column <= $columns} {incr column} {
-        set net [unit_net $row $column]
-        incr count($net)
-        incr row_sum($net) $row
-        incr column_sum($net) $column
+        set kind [unit_kind $row $column]
+        if {$kind eq "dummy"} {
+            continue
+        }
+        incr count($kind)
+        incr row_sum($kind) $row
+        incr column_sum($kind) $column
     }
 }
-if {$count(x) != 88 || $count(z) != 44} {
-    error "caps: the pattern has $count(x) units on x and $count(z) on z"
+if {$count(c1) != 44 || $count(c2) != 50} {
+    error "caps: the pattern has $count(c1) units of C1 and $count(c2) of C2"
 }
-foreach net {x z} {
-    if {2 * $row_sum($net) != ($rows + 1) * $count($net) ||
-        2 * $column_sum($net) != ($columns + 1) * $count($net)} {
-        error "caps: the centroid of the $net units is off the array's centre"
+foreach kind {c1 c2} {
+    if {2 * $row_sum($kind) != ($rows + 1) * $count($kind) ||
+        2 * $column_sum($kind) != ($columns + 1) * $count($kind)} {
+        error "caps: the centroid of $kind is off the array's centre"
     }
 }
 
 # units and their stubs
-set prefix(z) c1
-set prefix(x) c2
-set prefix(dummy) dummy
-foreach net {x z dummy} {
-    set index($net) 0
+foreach kind {c1 c2 dummy} {
+    set index($kind) 0
+}
+foreach layer {metal3 metal4} {
+    for {set gap 0} {$gap <= $rows} {incr gap} {
+        set reach_left($layer,$gap) {}
+        set reach_right($layer,$gap) {}
+    }
 }
 for {set row 0} {$row <= $rows + 1} {incr row} {
     for {set column 0} {$column <= $columns + 1} {incr column} {
-        set net [unit_net $row $column]
+        set kind [unit_kind $row $column]
         set x0 [expr {$column * $pitch_x}]
         set y0 [expr {$row * $pitch_y}]
         box position ${x0}um ${y0}um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $prefix($net)_$index($net) \
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${kind}_$index($kind) \
             w 30 l 30 ccov $contact_cover
-        incr index($net)
+        incr index($kind)
 
         set middle [expr {$x0 + $centre}]
-        if {$net eq "dummy"} {
+        if {$kind eq "dummy"} {
             # top plate to its own bottom-plate strip, so the dummy is shorted
             rect metal4 $middle [expr {$y0 + $centre - 2.0}] [expr {$x0 + $strip_right}] [expr {$y0 + $centre + 2.0}]
-            continue
+        }
+
+        # stubs into the gap above or below that holds the bottom plate's net
+        if {[gap_net $row] eq [bottom_net $kind]} {
+            set gap $row
+            set edge [expr {$y0 + $unit_height}]
+            set contact_end [expr {$y0 + $contact_top - 1.0}]
+        } else {
+            set gap [expr {$row - 1}]
+            set edge $y0
+            set contact_end [expr {$y0 + $contact_bottom + 1.0}]
         }
         set left [expr {$middle - $stub_width / 2.0}]
         set right [expr {$middle + $stub_width / 2.0}]
-        if {[channel_net $row] eq $net} {
-            rect metal4 $left [expr {$y0 + $unit_height - 5.0}] $right [lindex [channel $row] 1]
-        } else {
-            rect metal4 $left [lindex [channel [expr {$row - 1}]] 0] $right [expr {$y0 + 5.0}]
+        set wire [gap_middle $gap]
+        set layers metal3
+        rect metal3 $left $edge $right $wire
+        if {$kind ne "dummy"} {
+            rect metal4 $left $contact_end $right $wire
+            lappend layers metal4
+        }
+        foreach layer $layers {
+            lappend reach_left($layer,$gap) $left
+            lappend reach_right($layer,$gap) $right
         }
     }
 }
 
-# bottom plates as one m3 sheet on VSS
+# spines at the array's sides, on these centre lines
+set spine_space 1.5
+set half [expr {$wire_width / 2.0}]
 set array_right [expr {($columns + 1) * $pitch_x + $unit_width}]
-set array_top [expr {($rows + 1) * $pitch_y + $unit_height}]
-rect metal3 0 0 $array_right $array_top
+set left_axis [expr {-$spine_space - $half}]
+set right_axis [expr {$array_right + $spine_space + $half}]
 
-# channels and buses
-set left_bus_left [expr {-2.0 - $bus_width}]
-set left_bus_right -2.0
-set right_bus_left [expr {$array_right + 2.0}]
-set right_bus_right [expr {$right_bus_left + $bus_width}]
-set left_end [expr {($columns + 1) * $pitch_x - 0.5}]
-set right_start [expr {$pitch_x - 0.5}]
-set left_span [list [lindex [channel 0] 0] [lindex [channel [expr {$rows - 1}]] 1]]
-set right_span [list [lindex [channel 1] 0] [lindex [channel $rows] 1]]
+# teeth and channels, each only as long as its outermost stub
 for {set gap 0} {$gap <= $rows} {incr gap} {
-    lassign [channel $gap] bottom top
-    if {[channel_net $gap] eq "x"} {
-        rect metal4 $left_bus_left $bottom $left_end $top
-    } else {
-        rect metal4 $right_start $bottom $right_bus_right $top
+    set bottom [expr {[gap_middle $gap] - $half}]
+    set top [expr {[gap_middle $gap] + $half}]
+    foreach layer {metal3 metal4} {
+        if {[gap_net $gap] eq "x"} {
+            set from [expr {$left_axis - $half}]
+            set to [tcl::mathfunc::max {*}$reach_right($layer,$gap)]
+        } else {
+            set from [tcl::mathfunc::min {*}$reach_left($layer,$gap)]
+            set to [expr {$right_axis + $half}]
+        }
+        rect $layer $from $bottom $to $top
     }
 }
-rect metal4 $left_bus_left [lindex $left_span 0] $left_bus_right [lindex $left_span 1]
-rect metal4 $right_bus_left [lindex $right_span 0] $right_bus_right [lindex $right_span 1]
+
+# spines and buses
+set left_spine [list [expr {$left_axis - $half}] [expr {$left_axis + $half}]]
+set right_spine [list [expr {$right_axis - $half}] [expr {$right_axis + $half}]]
+set s_span [list [expr {[gap_middle 1] - $half}] [expr {[gap_middle [expr {$rows - 1}]] + $half}]]
+set z_span [list [expr {[gap_middle 0] - $half}] [expr {[gap_middle $rows] + $half}]]
+rect metal4 [lindex $left_spine 0] [lindex $s_span 0] [lindex $left_spine 1] [lindex $s_span 1]
+rect metal4 [lindex $right_spine 0] [lindex $z_span 0] [lindex $right_spine 1] [lindex $z_span 1]
+
+# The m3 spines run on to the bottom edge, where x and VSS are labelled
+# clear of the buses above them.
+rect metal3 [lindex $left_spine 0] 0 [lindex $left_spine 1] [lindex $s_span 1]
+rect metal3 [lindex $right_spine 0] 0 [lindex $right_spine 1] [lindex $z_span 1]
 
 # ports
-area $left_bus_left [lindex $left_span 0] $left_bus_right [lindex $left_span 1]
-label x c metal4
-area $right_bus_left [lindex $right_span 0] $right_bus_right [lindex $right_span 1]
-label z c metal4
-area 0 0 $array_right 2.0
+area [lindex $left_spine 0] 0 [lindex $left_spine 1] 2.0
+label x c metal3
+area [lindex $right_spine 0] 0 [lindex $right_spine 1] 2.0
 label VSS c metal3
+area [lindex $left_spine 0] [lindex $s_span 0] [lindex $left_spine 1] [lindex $s_span 1]
+label s c metal4
+area [lindex $right_spine 0] [lindex $z_span 0] [lindex $right_spine 1] [lindex $z_span 1]
+label z c metal4
 
 select top cell
-puts "caps: $index(x) units on x, $index(z) on z, $index(dummy) dummies,\
+puts "caps: $index(c1) units of C1, $index(c2) of C2, $index(dummy) dummies,\
     [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
 gds write build/layout/caps.gds
 quit -noprompt
