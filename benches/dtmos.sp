@@ -201,13 +201,13 @@ alter vadb_d dc = v(xdut.xra.s1)
 alter vb1_g dc = v(xdut.x)
 alter vb1_s dc = v(xdut.xrb.s1)
 alter vb1_d dc = v(xdut.xrb.d1)
-alter vb2_g dc = v(xdut.vref)
+alter vb2_g dc = v(xdut.s)
 alter vb2_s dc = v(xdut.xrb.s2)
 alter vb2_d dc = v(xdut.xrb.d2)
 alter vbda_g dc = v(xdut.x)
 alter vbda_s dc = v(xdut.xrb.s2)
 alter vbda_d dc = v(xdut.xrb.s1)
-alter vbdb_g dc = v(xdut.vref)
+alter vbdb_g dc = v(xdut.s)
 alter vbdb_s dc = v(xdut.xrb.s2)
 alter vbdb_d dc = v(xdut.xrb.s1)
 

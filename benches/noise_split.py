@@ -30,14 +30,14 @@ set code_value = $trim_code
 set code_level = $trim_corner_vdd
 source benches/code_pins.sp
 echo "split_code = $trim_code"
-op
-let tmp = i(vsense)
-echo "split_sink = $&tmp"
 set sqrnoise
 noise v(nout) iin dec 65 {low} {high} 1
 setplot noise1
 set filetype = ascii
 write split.raw
+op
+let tmp = i(vsense)
+echo "split_sink = $&tmp"
 """
 
 

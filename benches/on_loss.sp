@@ -15,9 +15,10 @@ iin 0 iin dc 0 ac 1
 * RGM b alone, biased from a trim cell of its own on the macro's code pins
 * and its own PTAT reference. The trim outputs it does not use sink from VDD.
 bbref VDD irefb i = 5n*(temper + 273.15)/300.15
-xtrimb VDD 0 irefb b0 b1 b2 b3 b4 VDD VDD ibb VDD trim
+xtrimb VDD 0 irefb b0 b1 b2 b3 b4 VDD VDD ibb VDD VDD trim
 
-* ports held at the filter's levels; vssb reads the block's ground current
+* ports held at the filter's levels (vrefb at s, which RGM b reads x
+* against); vssb reads the block's ground current
 vinb inb 0 dc 0.35
 vvrefb vrefb 0 dc 0.35
 vopb opbb 0 dc 0.35
@@ -37,7 +38,7 @@ source benches/code_pins.sp
 op
 let tmp = v(xdut.x)
 set x_v = "$&tmp"
-let tmp = v(xdut.vref)
+let tmp = v(xdut.s)
 set vref_v = "$&tmp"
 let tmp = v(xdut.opb)
 set opb_v = "$&tmp"

@@ -22,6 +22,22 @@ set code_level = $trim_corner_vdd
 source benches/code_pins.sp
 
 tran 20u 150m
+
+* the sense cell's booster: s and the cascode's gate settle from the ramp
+* once the booster regulates
+let end_time = time[length(time) - 1]
+let from_time = end_time - 10m
+meas tran s_final avg v(xdut.s) from=$&from_time to=$&end_time
+meas tran g_final avg v(xdut.xsense.g) from=$&from_time to=$&end_time
+let s_error = abs(v(xdut.s) - s_final) - 2m
+meas tran booster_time when s_error=0 cross=LAST
+let booster_ms = 1e3*booster_time
+let s_v = s_final
+let g_v = g_final
+echo "booster_ms = $&booster_ms"
+echo "s_v = $&s_v"
+echo "g_v = $&g_v"
+
 source benches/settle.sp
 let settle_ms = 1e3*$settle_s
 let supply_na = 1e9*$settle_supply

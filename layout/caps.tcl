@@ -1,15 +1,16 @@
-# caps: C1 (44 units, z to VSS) and C2 (50 units, s to x), common centroid, dummy ring
+# caps: C1 (44 units, z to VSS) and C2 (54 units, s to x), common centroid, dummy ring
 
-# Array of 8 rows by 12 columns in a ring of dummies. The columns go in
+# Array of 7 rows by 14 columns in a ring of dummies. The columns go in
 # pairs, and the pairs form a checkerboard with C1 where row + pair is even,
 # so a C2 unit faces C1 across the narrow column gap on one side only, not
 # two as in a plain checkerboard, which keeps x's sidewall coupling to VSS
-# down. Two opposite corners of the inner array are dummies, and (4, 7) and
-# (5, 6) next to the centre go from C1 to C2. That leaves 44 units of C1 and
-# 50 of C2, and the pattern stays point-symmetric about the array's centre,
-# so both centroids fall there.
-set rows 8
-set columns 12
+# down. The checkerboard gives C1 25 pairs; the centre pair and two pairs
+# placed point-symmetric about it go to C2. That leaves 44 units of C1 and 54
+# of C2, and the pattern stays point-symmetric about the array's centre, so
+# both centroids fall there.
+set rows 7
+set columns 14
+set swapped {{4 4} {2 2} {6 6}}
 set pitch_x 33.0
 set pitch_y 35.0
 
@@ -59,20 +60,14 @@ proc gap_middle {gap} {
 }
 
 proc unit_kind {row column} {
-    global rows columns
+    global rows columns swapped
     if {$row == 0 || $column == 0 || $row == $rows + 1 || $column == $columns + 1} {
         return dummy
     }
-    if {($row == 1 && $column == 1) || ($row == $rows && $column == $columns)} {
-        return dummy
-    }
-    set half_row [expr {$rows / 2}]
-    set half_column [expr {$columns / 2}]
-    if {($row == $half_row && $column == $half_column + 1) ||
-        ($row == $half_row + 1 && $column == $half_column)} {
+    set pair [expr {($column + 1) / 2}]
+    if {[list $row $pair] in $swapped} {
         return c2
     }
-    set pair [expr {($column + 1) / 2}]
     expr {($row + $pair) % 2 == 0 ? "c1" : "c2"}
 }
 
@@ -98,7 +93,7 @@ for {set row 1} {$row <= $rows} {incr row} {
         incr column_sum($kind) $column
     }
 }
-if {$count(c1) != 44 || $count(c2) != 50} {
+if {$count(c1) != 44 || $count(c2) != 54} {
     error "caps: the pattern has $count(c1) units of C1 and $count(c2) of C2"
 }
 foreach kind {c1 c2} {
