@@ -10,7 +10,7 @@ module trim_sar #(
     parameter int SETTLE_CYCLES = 1536,
     // nominal lag outside the loop per edge, in quarter clocks, the step that
     // a sum over four edges resolves
-    parameter int LAG_QUARTERS = 17,
+    parameter int LAG_QUARTERS = 16,
     parameter int HALF_STEP_CYCLES = 1,
     parameter int WINDOW_CYCLES = 2048
 ) (

@@ -53,6 +53,16 @@ def n_copy_short(text):
         "$long_sd", "([lindex $long_lengths $i] / 2.0 + $sd_offset)", 1), 1)
 
 
+def rb_bias_from_ra(text):
+    line = device_line(text, "xrb VDD VSS x s opb p ib_rb rgm")
+    return text.replace(line, line.replace(" ib_rb ", " ib_ra ", 1), 1)
+
+
+def c2_plate_on_vss(text):
+    line = device_line(text, "xcaps z x s VSS caps")
+    return text.replace(line, line.replace(" x s VSS ", " x VSS VSS ", 1), 1)
+
+
 FAULTS = {
     "ota_well_to_source": ("cells/ota.spice", wells_to_source, [
         "Deliberate test bug: the n-wells of the OTA's pair device and degeneration",
@@ -70,6 +80,13 @@ FAULTS = {
         "Deliberate test bug: the CDU's DTMOS copy on the p path is drawn 1.19 times",
         "as wide as its diode, the ratio of an earlier plan, so the feedback through",
         "p is 1.19 times too strong."]),
+    "rb_bias_from_ra": ("cells/rowan_biquad.spice", rb_bias_from_ra, [
+        "Deliberate test bug: RGM b takes its bias from the trim output ib_ra, which",
+        "is RGM a's, and ib_rb is left open. The two bias diodes then share one",
+        "output, so RGM a and RGM b each run at about half their current."]),
+    "c2_plate_on_vss": ("cells/rowan_biquad.spice", c2_plate_on_vss, [
+        "Deliberate test bug: C2's s plate is wired to VSS instead of the sense node",
+        "s, so C2's current returns to ground and bp carries only the sink's DC."]),
     "cdu_p_copy_length": ("cells/cdu.spice", p_copy_long, [
         "Deliberate test bug: the CDU's DTMOS copy on the p path is drawn 0.5 um long",
         "instead of 0.2 um, so it copies well under its diode's current."]),

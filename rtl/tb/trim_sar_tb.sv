@@ -11,9 +11,9 @@ module trim_sar_tb;
     localparam real PI = 3.141592653589793;
     localparam int SETTLE_CYCLES = 1536;
     localparam int WINDOW_CYCLES = 2048;
-    localparam int LAG_QUARTERS = 17;
+    localparam int LAG_QUARTERS = 16;
     localparam real HALF_PERIOD_CYCLES = 32768.0 / (2.0 * TONE_HZ);
-    localparam real MODEL_LAG_CYCLES = 4.25;
+    localparam real MODEL_LAG_CYCLES = 3.96;
 
     // Ties are codes whose f0 lies within a fifth of a step of the midpoint
     // between two codes, where the clock-quantised phase may fall either way.
