@@ -11,6 +11,9 @@ vlra VDD ib_ra dc 0.6
 vlrb VDD ib_rb dc 0.6
 vlcdu VDD ib_cdu dc 0.6
 
+* the sense sink held where the sense node sits, 0.3 V above VSS
+vls ib_s 0 dc 0.3
+
 * code pins, set by code_pins.sp
 vb0 b0 0 dc 0 pwl(0 0 1m 0)
 vb1 b1 0 dc 0 pwl(0 0 1m 0)
@@ -18,7 +21,7 @@ vb2 b2 0 dc 0 pwl(0 0 1m 0)
 vb3 b3 0 dc 0 pwl(0 0 1m 0)
 vb4 b4 0 dc 0 pwl(0 0 1m 0)
 
-xdut VDD 0 iref b0 b1 b2 b3 b4 ib_ota ib_ra ib_rb ib_cdu trim
+xdut VDD 0 iref b0 b1 b2 b3 b4 ib_ota ib_ra ib_rb ib_cdu ib_s trim
 
 .control
 * vectors made before the first analysis stay visible across the op plots
@@ -28,6 +31,7 @@ let i_ota = vector(32)
 let i_ra = vector(32)
 let i_rb = vector(32)
 let i_cdu = vector(32)
+let i_s = vector(32)
 
 let code = 0
 while code lt 32
@@ -38,6 +42,7 @@ while code lt 32
   let i_ra[code] = i(vlra)
   let i_rb[code] = i(vlrb)
   let i_cdu[code] = i(vlcdu)
+  let i_s[code] = -i(vls)
   destroy
   let code = code + 1
 end
@@ -62,5 +67,12 @@ foreach output ota ra rb cdu
 end
 echo "step_err_pct = $&step_err_pct"
 echo "lsb_pct = $&lsb_pct"
+
+* sense sink at code 0, then code 31, which must agree
+let low_na = 1e9*i_s[0]
+let high_na = 1e9*i_s[31]
+echo "trim: ib_s code 0 $&low_na nA, code 31 $&high_na nA"
+echo "i_s_na = $&low_na"
+echo "i_s_na = $&high_na"
 .endc
 .end

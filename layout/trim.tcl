@@ -1,5 +1,5 @@
 # trim: reference diode and four 5-bit output mirrors in one unit array, with
-# a row of lvt cascodes below it
+# a row of lvt cascodes below it and the sense sink's own rows above it
 
 # Array of 20 rows by 22 columns of units in a ring of dummies. The cells are
 # taken in pairs through the array's centre, so every leg of an even number
@@ -32,6 +32,17 @@ lappend cascodes {*}[lrepeat 8 ref]
 foreach output {rb cdu} {
     lappend cascodes {*}[lrepeat 5 $output]
 }
+
+# Sense sink ib_s above the array, in rows of its own larger units with a
+# dummy at each end. Its ratio only has to stay above a floor, so it keeps
+# out of the common-centroid array, but its gates sit on iref strips and its
+# sources on tap strips like the array's rows. Its tracks run right to a bus
+# over the VSS rail, which keeps the sense node away from the code buses.
+set sink_units 54
+set sink_rows 6
+set sink_width 5
+set sink_length 16
+set sink_pitch 17.0
 
 # Every row has below it a substrate tap strip that also takes the sources,
 # then one metal2 track for each leg net in the row. Above the gates runs
@@ -146,6 +157,37 @@ foreach name [array names expected] {
     }
 }
 
+# sink placement, a dummy at each row end
+if {$sink_units % $sink_rows != 0} {
+    error "trim: $sink_units sink units do not fill $sink_rows equal rows"
+}
+set sink_columns [expr {$sink_units / $sink_rows}]
+for {set row 0} {$row < $sink_rows} {incr row} {
+    for {set column -1} {$column <= $sink_columns} {incr column} {
+        if {$column < 0 || $column == $sink_columns} {
+            set sink_net($row,$column) dummy
+        } else {
+            set sink_net($row,$column) s
+        }
+    }
+}
+
+# sink pattern check
+set sink_count 0
+for {set row 0} {$row < $sink_rows} {incr row} {
+    set line {}
+    for {set column -1} {$column <= $sink_columns} {incr column} {
+        lappend line $sink_net($row,$column)
+    }
+    if {[lindex $line 0] ne "dummy" || [lindex $line end] ne "dummy" || "dummy" in [lrange $line 1 end-1]} {
+        error "trim: sink row $row is not one run of units between two dummies"
+    }
+    incr sink_count [llength [lsearch -all -exact $line s]]
+}
+if {$sink_count != 54} {
+    error "trim: ib_s has $sink_count units, not 54"
+}
+
 file mkdir build/layout
 drc off
 load trim -silent
@@ -174,6 +216,14 @@ for {set row -1} {$row <= $rows} {incr row} {
 }
 set array_top [expr {$base($rows) + 0.41}]
 
+# sink rows, one ib_s track each
+for {set row 0} {$row < $sink_rows} {incr row} {
+    set sink_base($row) $band_base
+    set sink_diff($row) [expr {$band_base + 0.96 + $track_pitch}]
+    set band_base [expr {$sink_diff($row) + $sink_width + 1.3}]
+}
+set sink_top [expr {$sink_base([expr {$sink_rows - 1}]) + 0.41}]
+
 # buses left of the array: iref, then each leg net
 set bus_x(iref) -1.5
 set bus_x(ref) -2.5
@@ -186,6 +236,9 @@ foreach output $outputs {
 }
 set switch_x [expr {-1.5 - $bus_index * $bus_pitch - 3.0}]
 set vss_x [expr {($columns + 1) * $pitch + $length + 0.58 + 0.6}]
+set sink_span [expr {($sink_columns + 1) * $sink_pitch + $sink_length + 0.58}]
+set sink_left [expr {round(($vss_x - $sink_span) / 2.0)}]
+set sink_bus_x [expr {$vss_x + 0.8}]
 foreach name [array names bus_x] {
     set bus_low($name) $array_top
     set bus_high($name) 0.0
@@ -279,6 +332,64 @@ for {set row -1} {$row <= $rows} {incr row} {
     set bus_low(iref) [expr {min($bus_low(iref), $middle - 0.2)}]
     set bus_high(iref) [expr {max($bus_high(iref), $middle + 0.2)}]
 }
+
+# sink units, with the ib_s tracks out to their bus on the VSS rail
+set sink_dummies 0
+for {set row 0} {$row < $sink_rows} {incr row} {
+    set y $sink_diff($row)
+    set top [expr {$y + $sink_width}]
+    set tap [expr {$sink_base($row) + 0.205}]
+    set track [expr {$sink_base($row) + 0.76}]
+    for {set column -1} {$column <= $sink_columns} {incr column} {
+        set name $sink_net($row,$column)
+        set x [expr {$sink_left + ($column + 1) * $sink_pitch}]
+        if {![info exists serial($name)]} {
+            set serial($name) 0
+        }
+        device ${name}_$serial($name) $x $y $sink_width $sink_length
+        incr serial($name)
+
+        # source down to the tap
+        set source [expr {$x + $sink_length + 0.435}]
+        rect metal1 [expr {$source - 0.115}] [expr {$sink_base($row) + 0.03}] [expr {$source + 0.115}] [expr {$y + 0.1}]
+        via mcon $source $tap 0.085
+        if {$name eq "dummy"} {
+            incr sink_dummies
+            rect metal1 [expr {$x + 0.145 - 0.115}] [expr {$sink_base($row) + 0.03}] [expr {$x + 0.145 + 0.115}] [expr {$y + 0.1}]
+            via mcon [expr {$x + 0.145}] $tap 0.085
+            rect metal1 [expr {$x + $sink_length}] [expr {$top - 0.2}] [expr {$x + $sink_length + 0.55}] [expr {$top + 0.39}]
+        } else {
+            rect metal1 [expr {$x + 0.015}] $track [expr {$x + 0.275}] [expr {$y + 0.1}]
+            via via1 [expr {$x + 0.145}] [expr {$track + $track_width / 2.0}] 0.13
+        }
+    }
+
+    # tap strip
+    rect psd -0.3 $sink_base($row) [expr {$vss_x + 1.0}] [expr {$sink_base($row) + 0.41}]
+    rect psc -0.2 [expr {$sink_base($row) + 0.12}] [expr {$vss_x + 0.9}] [expr {$sink_base($row) + 0.29}]
+    rect locali -0.3 [expr {$sink_base($row) + 0.04}] [expr {$vss_x + 1.0}] [expr {$sink_base($row) + 0.37}]
+    rect mcon [expr {$vss_x + 0.2}] [expr {$sink_base($row) + 0.12}] [expr {$vss_x + 0.8}] [expr {$sink_base($row) + 0.29}]
+
+    # track out to the ib_s bus
+    set first [expr {$sink_left + $sink_pitch}]
+    set last [expr {$sink_left + $sink_columns * $sink_pitch}]
+    set middle [expr {$track + $track_width / 2.0}]
+    rect metal2 [expr {$first - 0.2}] $track [expr {$sink_bus_x + 0.2}] [expr {$track + $track_width}]
+    via via2 $sink_bus_x $middle 0.14
+    lappend sink_tracks $middle
+
+    # iref strip over the gates, out to its bus above the left dummy's gate
+    rect metal1 [expr {$first + 0.31}] [expr {$top + 0.16}] [expr {$last + $sink_length + 0.27}] [expr {$top + 0.9}]
+    rect metal1 [expr {$bus_x(iref) - 0.2}] [expr {$top + 0.57}] [expr {$first + 1.0}] [expr {$top + 0.9}]
+    set middle [expr {$top + 0.735}]
+    via via1 $bus_x(iref) $middle 0.13
+    rect metal2 [expr {$bus_x(iref) - 0.225}] [expr {$middle - 0.165}] [expr {$bus_x(iref) + 0.225}] [expr {$middle + 0.165}]
+    via via2 $bus_x(iref) $middle 0.14
+    set bus_high(iref) [expr {max($bus_high(iref), $middle + 0.2)}]
+}
+set sink_bus_area [list [expr {$sink_bus_x - 0.2}] [expr {[lindex $sink_tracks 0] - 0.2}] \
+    [expr {$sink_bus_x + 0.2}] [expr {[lindex $sink_tracks end] + 0.2}]]
+rect metal3 {*}$sink_bus_area
 
 # leg switches, base first, each output's drains on one metal1 line
 set gate_bus(VDD) [expr {$switch_x - 2.5 - 5 * $bus_pitch}]
@@ -417,7 +528,7 @@ foreach name [array names gate_bus] {
         [expr {$gate_bus($name) + 0.2}] [expr {[lindex $rows_used end] + 0.2}]]
     rect metal3 {*}$gate_bus_area($name)
 }
-rect metal1 $vss_x $tap_y [expr {$vss_x + 1.0}] $array_top
+rect metal1 $vss_x $tap_y [expr {$vss_x + 1.0}] $sink_top
 
 # ports
 foreach name [array names gate_bus] {
@@ -430,11 +541,14 @@ foreach output $outputs {
 }
 box values [um [expr {$bus_x(iref) - 0.2}]] [um $bus_low(iref)] [um [expr {$bus_x(iref) + 0.2}]] [um $bus_high(iref)]
 label iref c metal3
-box values [um $vss_x] [um $tap_y] [um [expr {$vss_x + 1.0}]] [um $array_top]
+box values [um $vss_x] [um $tap_y] [um [expr {$vss_x + 1.0}]] [um $sink_top]
 label VSS c metal1
+box values {*}[lmap value $sink_bus_area {um $value}]
+label ib_s c metal3
 
 select top cell
 puts "trim: $total_units units, $total_dummies dummies, 24 switches, [llength $cascodes] cascodes,\
+    $sink_count sink units, $sink_dummies sink dummies,\
     [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
 gds write build/layout/trim.gds
 quit -noprompt
