@@ -684,3 +684,88 @@ they stop at code 23 (0.99%) where 24 (0.27%) is nearest. The transient
 reads 0.3 to 0.7 clocks less lag than the AC phase even at 0.2 to 0.5 nA,
 which is not yet explained. The controller keeps 4.25, the model's figure,
 and the ss result is recorded as it came out in the datasheet.
+
+Output taken from C2's current
+------------------------------
+
+With bp a copy of RGM a, bp's DC carried the relative noise of every stage
+that set it, and seven levers on that structure could not get under about
+10.5 pA on paper (entry above). The output is now C2's current. C2 sits
+between x and the sense node s, the ``sense`` cell holds s with a
+regulated cascode (an lvt cascode from s to bp whose gate a one-device lvt
+booster drives from s), and bp sinks the cell's DC I_S less the current
+that x pushes into s. At DC the second integrator holds C2's current at
+zero, so a noise current that enters the loop at x, z or n reaches bp with
+the band-pass shape, and only the sink and the reference chain that sets
+it reach bp unshaped. I_S comes from an untrimmed leg of the trim cell's
+reference mirror (port ib_s) wired straight to s, with no switch, cascode
+or mirror between it and the reference diode. RGM b reads x against s, so
+the sense impedance and the cascode's V_GS stay out of the loop, and RGM
+a's op is now a quarter-size copy into a diode like RGM b's. The booster is
+the same device type and length as the CDU's vref diode at twice its width
+and the same current from the CDU's bias line, so s sits about 35 mV under
+vref at every corner and x with it.
+
+The sink was sized on the schematic with ``noise_split`` at tt, ss_cold and
+ff_hot, first with 64 units of the trim array's own 2.5/8 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sink
+     - I_S at tt
+     - Noise (tt / ss_cold / ff_hot)
+     - Sink's share at tt, white / flicker
+   * - 64 units of 2.5/8 um
+     - 3.23 nA
+     - 8.45 / 7.77 / 9.72 pA
+     - 4.36 / 4.26 pA
+   * - 64 units of 5/16 um (same W/L, four times the area)
+     - 3.78 nA
+     - 8.57 / 8.03 / 9.67 pA
+     - 4.76 / 2.48 pA
+   * - 54 units of 5/16 um (committed)
+     - 3.19 nA
+     - 7.61 / 7.14 / 8.59 pA
+     - 4.37 / 2.28 pA
+
+The 2.5/8 um units made as much flicker as white noise. The longer units cut
+the flicker as expected, but at the reference diode's gate voltage they
+carry 17% more than the W/L ratio says, so I_S and its white noise rose
+with them until the unit count came down. The 54 units leave 2.99 nA at
+ss_cold (0 C) against the 2.7 nA that the +1 dB peak needs, and the sink's
+1 Hz flicker at bp is 23 fA/rtHz against its own 2qI of 32 fA/rtHz at tt.
+The reference diode is now the other large device (4.51 pA at tt, half of
+it flicker); it stays at the trim array's units, because a longer diode
+would move every trim output with it.
+
+The booster is compensated by a MIM on its output, the loop's dominant
+pole. A 30 by 30 um unit left 86 deg at rest and 76 deg at the trough, but
+the sense impedance came to 1.84 / 2.16 / 1.51% of 1/(w0 C2) at f0 and
+3.52 / 4.17 / 2.88% at 2 f0 (``stab`` on the schematic, C2 of 50 units,
+commit f30982c's parent). An 18 by 18 um unit brought them to 0.89 / 1.02 /
+0.76% and 1.46 / 1.72 / 1.22% with 78 to 79 deg at rest and 59 to 63 deg at
+the trough (commit f30982c, schematic). The impedance rises with frequency
+above the booster's pole, so the 2 f0 figure, not the f0 one, set the size.
+
+With gm = gmR and C2 = C1/Q^2 (50 units) the model gave Q = 0.994 and
++0.34 dB at tt (``model`` on the schematic, working tree before commit
+b3c38cb). The loop's excess phase, 0.059 rad at f0 from the OTA's and RGM
+b's folds and the p path, raises both Q and the gain by 1/(1 - Q phi). The
+OTA's bias diode is now 4% wider than RGM's, so gm = 0.96 gmR, and C2 has
+54 units: Q 0.933 / 0.924 / 0.942 and -0.03 / -0.07 / -0.02 dB at tt /
+ss_cold / ff_hot (same bench, the tree that commit b3c38cb took).
+
+The trim controller's nominal lag was taken from the model of the old
+output (4.25 clocks). The model's lag at the tone of a filter whose f0 is
+75 Hz is now 3.96 clocks at tt (``trim_model`` on the schematic, commit
+61ad08e's parent), and the controller takes 16 quarter clocks off.
+
+Three benches failed on the way. The dtmos bench still held RGM b's side-2
+gate at vref and read 3.19% for RGM at tt and 70 C; at s it reads 1.18%.
+``noise_split`` lost its noise plot when an operating point ran before the
+noise analysis, so the sink's current is now read after the densities are
+written. The stability bench read C2's current and Z_s from one AC sweep
+of two points and found a scalar, and after a second analysis it could no
+longer see the first one's vectors; it now runs one point per analysis and
+carries C2 over in a control variable.

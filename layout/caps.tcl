@@ -181,8 +181,10 @@ for {set gap 0} {$gap <= $rows} {incr gap} {
 # spines and buses
 set left_spine [list [expr {$left_axis - $half}] [expr {$left_axis + $half}]]
 set right_spine [list [expr {$right_axis - $half}] [expr {$right_axis + $half}]]
-set s_span [list [expr {[gap_middle 1] - $half}] [expr {[gap_middle [expr {$rows - 1}]] + $half}]]
-set z_span [list [expr {[gap_middle 0] - $half}] [expr {[gap_middle $rows] + $half}]]
+set last_x_gap [expr {$rows % 2 == 1 ? $rows : $rows - 1}]
+set last_vss_gap [expr {$rows % 2 == 0 ? $rows : $rows - 1}]
+set s_span [list [expr {[gap_middle 1] - $half}] [expr {[gap_middle $last_x_gap] + $half}]]
+set z_span [list [expr {[gap_middle 0] - $half}] [expr {[gap_middle $last_vss_gap] + $half}]]
 rect metal4 [lindex $left_spine 0] [lindex $s_span 0] [lindex $left_spine 1] [lindex $s_span 1]
 rect metal4 [lindex $right_spine 0] [lindex $z_span 0] [lindex $right_spine 1] [lindex $z_span 1]
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ["cdu", "ota", "rgm", "trim", "caps"]
+LEAF_CELLS = ["cdu", "ota", "rgm", "trim", "caps", "sense"]
 FIGURES = ["trim_code", "f0", "q", "gain_db", "supply_nw"]
 
 

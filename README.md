@@ -14,31 +14,42 @@ pairs work in weak inversion at this supply.
 ```
            ┌─────┐  z    ┌─────┐  x            ┌───────┐
  iin ─► n ─┤     ├───┬───┤ OTA ├───┬───────────┤ RGM b ├─ on ─┐
-           │ CDU │   │   └─────┘   │           └───────┘      │
-     ┌► p ─┤     │   C1            C2                         │
-     │     └─────┘   │                                        │
-     │               ├── RGM a (in = on = z) ── op ─► bp      │
-     │              VSS                     (sinks I_OB + i_BP)│
+           │ CDU │   │   └─────┘   │           └───┬───┘      │
+     ┌► p ─┤     │   C1            C2              │ reads s  │
+     │     └─────┘   │             ├── s ──────────┘          │
+     │              VSS        ┌───┴───┐                      │
+     │                         │ sense ├─► bp (I_S + i_BP)    │
+     │   RGM a: in = on = z    └───┬───┘                      │
+     │                             I_S: trim leg ib_s         │
      └────────────────────────────────────────────────────────┘
- iref ─► trim (b4..b0) ─► ib_ota, ib_ra, ib_rb, ib_cdu
+ iref ─► trim (b4..b0) ─► ib_ota, ib_ra, ib_rb, ib_cdu; ib_s untrimmed
 ```
 
 The input enters at n and reaches z through one lvt copy (alpha_n = 1).
 RGM b's on output feeds p, whose path to z runs through a cascoded DTMOS
-mirror, the sign flip of the loop. RGM a is closed on z as a resistor, and
-its op copy is the output, which sinks its DC I_OB and the signal from a
-diode-connected PMOS mirror input at VDD. With beta the p path's gain,
+mirror, the sign flip of the loop. RGM a is closed on z as a resistor. The
+output is the current of C2: C2 sits between x and the sense node s, and
+the `sense` cell holds s with a regulated cascode and passes that current to
+bp. bp sinks the cell's DC, I_S from an untrimmed leg of the trim cell's
+reference mirror, and the signal, from a diode-connected PMOS mirror input
+at VDD. RGM b reads x against s, so what s does stays out of the loop. With
+beta the p path's gain,
 
-I_BP/I_in = alpha_n (s B)/(s^2 + s B + w0^2), w0^2 = beta gm gmR_b/(C1 C2),
-B = gmR_a/C1,
+I_BP/I_in = alpha_n (gm/gmR_a) (s B)/(s^2 + s B + w0^2),
+w0^2 = beta gm gmR_b/(C1 C2), B = gmR_a/C1,
 
-so the gain at f0 rests on alpha_n and on RGM a's op over on, both long lvt
-mirror ratios, while beta sits in the loop, where the trim takes out its
-error with f0. C1 = 80 pF on z and C2 = 160 pF on x are MIM unit arrays.
-The vertical pnp under every DTMOS source is in no simulated netlist,
-because LVS would want a device the layout does not have. The `dtmos`
-bench places it beside a copy of each DTMOS device, and the project's row
-dtmos_leak bounds it.
+so the gain at f0 rests on alpha_n, a long lvt mirror ratio, and on the
+OTA's gm over RGM a's gmR, two copies of one transconductor. The OTA runs at
+0.96 times RGM a's current, which takes back what the loop's excess phase
+adds to the gain. beta sits in the loop, where the trim takes out its error
+with f0. C1 = 80 pF on z and C2 = 98 pF between x and s are MIM unit
+arrays. At DC the second integrator holds C2's current at zero, so every
+noise current that enters the loop reaches bp with the band-pass shape and
+weighs like the input; only the sense cell's sink and the reference chain
+that sets it reach bp unshaped. The vertical pnp under every DTMOS source
+is in no simulated netlist, because LVS would want a device the layout does
+not have. The `dtmos` bench places it beside a copy of each DTMOS device,
+and the project's row dtmos_leak bounds it.
 
 ## Results
 
