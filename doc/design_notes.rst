@@ -769,3 +769,27 @@ written. The stability bench read C2's current and Z_s from one AC sweep
 of two points and found a scalar, and after a second analysis it could no
 longer see the first one's vectors; it now runs one point per analysis and
 carries C2 over in a control variable.
+
+C2's top row left open
+----------------------
+
+The caps array went from 8 rows of 12 (50 units of C2) to 7 rows of 14 for
+54 units. Its script ends the s and x spines at the last gap of the 8-row
+array, rows - 1, which in a 7-row array is a VSS gap, so the 6 units of C2
+in the top row hung on a channel that reached neither spine. The first whole
+run on the 7-row array (a clean clone of commit c435356) failed the caps
+cell's LVS, read C1/C2 = 0.919 for 0.815, and with the top row's s plates
+floating the filter lost its shape: the trimmed benches ended at code 0 or
+31 and the noise bench read 23 nA. The spines now
+end at the last gap of each kind whatever the row count.
+
+The next whole run (a clean clone of commit 2e49576) failed the same way
+with every unit wired. The top row of dummies took its VSS stubs into a gap
+above the array that the script never drew, so 16 dummies sat on floating
+bottom plates. LVS drops dummies and the caps cell's own bench still passed,
+but the macro's operating point found no DC path for those nets and every
+node came out at 0 V: putting the schematic caps in place of the extracted
+ones, cell by cell in the failed run's netlist, brought the operating point
+back. With an odd row count the script now draws that gap as a VSS tooth
+for the dummies alone and runs the VSS spine up to it.
+

@@ -418,3 +418,82 @@ entry says otherwise.
        README and datasheet quote the measured figures and say what is
        drawn, and every entry here names its state and run
      - power (p_top_nw), this table
+
+The output moved to C2's current
+--------------------------------
+
+The noise row's floor with bp a copy of RGM a led to taking the output from
+C2's current through a ``sense`` cell. A review of that plan, by reading and
+with a behavioural loop model of its own, found the first three items below,
+and a reading of the landed work the last two. Figures are from the whole
+run of commit @RUN@ (extracted) unless an entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1. A share of C2 on VSS loads s
+     - With part of C2 on VSS, s drives it in series with the rest, about
+       40 pF, the booster's second pole falls to a few hundred Hz at
+       ss_cold and the sense impedance reaches 20% of 1/(w0 C2)
+     - serious
+     - Every unit of C2 between x and s, the capm plate on s; RGM b reads x
+       against s, so s stays out of the loop
+     - sense_impedance and sense_impedance_2f0, the sense cell's zs row,
+       thd, q_mismatch. @R1@
+   * - R2. The booster at the largest signal
+     - At the trough of a +1 dB sample the cascode carries I_S less
+       2.24 nA, its gm and the loop's second pole fall about fivefold, and
+       a booster sized at rest loses its margin there
+     - serious
+     - The stab bench probes the booster at rest and with the cascode at
+       that trough; its compensation was sized against the impedance at
+       2 f0 with the trough margin kept (design notes)
+     - stability (three loops), booster_trough, thd. @R2@
+   * - R3. The chain that feeds the sink
+     - The reference diode carries the reference's relative noise to the
+       sink, and any mirror between an ib_s line and the sink adds its own
+       devices' noise at bp unshaped
+     - serious
+     - The sink is an untrimmed leg of the reference mirror wired straight
+       to s, at four times the trim units' area for its flicker;
+       ``noise_split`` lists the block sense, the trim cell's unit rows as
+       one and the sink's 1 Hz flicker against its 2qI; the model's bp group
+       holds the sense cell, the sink, the reference diode and the
+       reference
+     - noise at every corner, ``noise_split``, ``model``. @R3@
+   * - R4. No planted circuit fault caught
+     - The three circuit faults were patches of drawn cells' schematics,
+       which no row simulates
+     - serious
+     - Two slips on the macro's top level, which the models configuration
+       simulates as a schematic: RGM b biased from RGM a's trim output, and
+       C2's s plate on VSS. The three old patches stay as listed misses
+     - faults section of ``signoff run``: rb_bias_from_ra by model_f0,
+       c2_plate_on_vss by function_tt. @R4@
+   * - R5. The trim controller's nominal lag
+     - The controller's 4.25 clocks came from the model of the old output,
+       and 1 deg at 75 Hz is 1.2 clocks
+     - moderate
+     - Taken again from the model of the new output, 3.96 clocks at tt, so
+       the controller takes 16 quarter clocks off; the transistor trim was
+       rerun at three corners
+     - trim_select, ``make trim-transistors``. @R5@
+   * - Gain at f0 over mismatch rests on gm/gmR
+     - With today's +0.4 dB offset a 1.8% sigma of gm/gmR leaves little of
+       the 1 dB
+     - moderate
+     - The OTA runs at 0.96 gmR and C2 has 54 units, which put the nominal
+       gain within 0.1 dB of 0 dB with Q near 0.94
+     - gain_mismatch, q_mismatch. @GAIN@
+   * - The stability bench's top level repeats the macro
+     - ``stab_top.spice`` and the macro's netlist must change together
+     - minor
+     - A test compares the two line by line, the probes aside, and the
+       probed sense cell with ``cells/sense.spice``
+     - ``test_stab_top.py``

@@ -162,11 +162,16 @@ set array_right [expr {($columns + 1) * $pitch_x + $unit_width}]
 set left_axis [expr {-$spine_space - $half}]
 set right_axis [expr {$array_right + $spine_space + $half}]
 
-# teeth and channels, each only as long as its outermost stub
-for {set gap 0} {$gap <= $rows} {incr gap} {
+# teeth and channels, each only as long as its outermost stub. With an odd
+# row count the top dummy row reaches VSS through a gap above the array,
+# which carries dummy stubs alone.
+for {set gap 0} {$gap <= $rows + 1} {incr gap} {
     set bottom [expr {[gap_middle $gap] - $half}]
     set top [expr {[gap_middle $gap] + $half}]
     foreach layer {metal3 metal4} {
+        if {![info exists reach_left($layer,$gap)] || [llength $reach_left($layer,$gap)] == 0} {
+            continue
+        }
         if {[gap_net $gap] eq "x"} {
             set from [expr {$left_axis - $half}]
             set to [tcl::mathfunc::max {*}$reach_right($layer,$gap)]
@@ -178,20 +183,22 @@ for {set gap 0} {$gap <= $rows} {incr gap} {
     }
 }
 
-# spines and buses
+# spines and buses, each up to the last gap of its net
 set left_spine [list [expr {$left_axis - $half}] [expr {$left_axis + $half}]]
 set right_spine [list [expr {$right_axis - $half}] [expr {$right_axis + $half}]]
 set last_x_gap [expr {$rows % 2 == 1 ? $rows : $rows - 1}]
-set last_vss_gap [expr {$rows % 2 == 0 ? $rows : $rows - 1}]
+set last_z_gap [expr {$rows % 2 == 0 ? $rows : $rows - 1}]
+set last_vss_gap [expr {$rows % 2 == 0 ? $rows : $rows + 1}]
 set s_span [list [expr {[gap_middle 1] - $half}] [expr {[gap_middle $last_x_gap] + $half}]]
-set z_span [list [expr {[gap_middle 0] - $half}] [expr {[gap_middle $last_vss_gap] + $half}]]
+set z_span [list [expr {[gap_middle 0] - $half}] [expr {[gap_middle $last_z_gap] + $half}]]
+set vss_top [expr {[gap_middle $last_vss_gap] + $half}]
 rect metal4 [lindex $left_spine 0] [lindex $s_span 0] [lindex $left_spine 1] [lindex $s_span 1]
 rect metal4 [lindex $right_spine 0] [lindex $z_span 0] [lindex $right_spine 1] [lindex $z_span 1]
 
 # The m3 spines run on to the bottom edge, where x and VSS are labelled
 # clear of the buses above them.
 rect metal3 [lindex $left_spine 0] 0 [lindex $left_spine 1] [lindex $s_span 1]
-rect metal3 [lindex $right_spine 0] 0 [lindex $right_spine 1] [lindex $z_span 1]
+rect metal3 [lindex $right_spine 0] 0 [lindex $right_spine 1] $vss_top
 
 # ports
 area [lindex $left_spine 0] 0 [lindex $left_spine 1] 2.0
