@@ -46,7 +46,7 @@ cwv vref VSS 50f
 xpl g ib VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xnb g s VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnc bp gc s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xcc g VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcc g VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * booster loop probe
 vprobeb gc g dc 0 ac 0

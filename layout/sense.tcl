@@ -101,17 +101,19 @@ set load_ring_top [expr {$load_y + 4.655}]
 # side. Magic counts m4 over the capm as m4-to-m3 overlap on top of the
 # device, some 26 fF on g at full cover, so the top-plate contact is a
 # centred strip of 10% of the width, as in the caps arrays.
+set cap_side 22
+set cap_half [expr {$cap_side / 2.0 + 0.93}]
 set cap_right -3.0
-set cap_x [expr {$cap_right - 9.93}]
-set cap_y [expr {$top - 9.2}]
-device xcc cap_mim_m3_1 $cap_x $cap_y w 18 l 18 ccov 10
+set cap_x [expr {$cap_right - $cap_half}]
+set cap_y [expr {$top - $cap_side / 2.0 - 0.2}]
+device xcc cap_mim_m3_1 $cap_x $cap_y w $cap_side l $cap_side ccov 10
 select cell xcc
 sideways
 select clear
 set plate_strip [expr {$cap_x + 0.73}]
 
 # outer VSS ring
-set ring_left [expr {$cap_x - 9.93 - 1.0}]
+set ring_left [expr {$cap_x - $cap_half - 1.0}]
 set ring_right [expr {$booster_x + 8.925 + 2.0}]
 set ring_bottom -2.0
 set ring_top [expr {$top + 2.0}]
@@ -167,7 +169,7 @@ vwire metal2 $booster_source $ring_bottom $booster_drain_y 0.28
 
 # bottom plate down to the outer ring in m3
 set tie_x [expr {$cap_x + 4.0}]
-set cap_bottom [expr {$cap_y - 9.2}]
+set cap_bottom [expr {$cap_y - $cap_side / 2.0 - 0.2}]
 rect metal3 [expr {$tie_x - 1.0}] [expr {$ring_bottom - 0.2}] [expr {$tie_x + 1.0}] [expr {$cap_bottom + 0.5}]
 foreach x [list [expr {$tie_x - 0.5}] [expr {$tie_x + 0.5}]] {
     via2 $x $ring_bottom

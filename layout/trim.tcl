@@ -38,8 +38,8 @@ foreach output {rb cdu} {
 # out of the common-centroid array, but its gates sit on iref strips and its
 # sources on tap strips like the array's rows. Its tracks run right to a bus
 # over the VSS rail, which keeps the sense node away from the code buses.
-set sink_units 54
-set sink_rows 6
+set sink_units 56
+set sink_rows 7
 set sink_width 5
 set sink_length 16
 set sink_pitch 17.0
@@ -184,8 +184,8 @@ for {set row 0} {$row < $sink_rows} {incr row} {
     }
     incr sink_count [llength [lsearch -all -exact $line s]]
 }
-if {$sink_count != 54} {
-    error "trim: ib_s has $sink_count units, not 54"
+if {$sink_count != $sink_units} {
+    error "trim: ib_s has $sink_count units, not $sink_units"
 }
 
 file mkdir build/layout

@@ -29,9 +29,11 @@ C2_UNITS = 54
 # the sense cell's DC sink: an untrimmed leg of the reference mirror wired
 # straight to s, no switch and no cascode. Its noise reaches bp unshaped, so
 # its units have the reference units' W/L at four times their area, which
-# cuts its flicker fourfold; 54 of them carry about 3.2 nA at 27 C and 3.0 nA
-# at 0 C, over the 2.7 nA that the +1 dB peak needs
-SINK_UNITS = 54
+# cuts its flicker fourfold. 56 of them carry about 3.3 nA at 27 C and
+# 3.1 nA at 0 C, over the 2.7 nA that the +1 dB peak needs; the sense
+# cell's booster keeps its margin at the trough of that peak only with the
+# trough current this leaves
+SINK_UNITS = 56
 SINK_W = 5
 SINK_L = 16
 

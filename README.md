@@ -153,19 +153,21 @@ notes).
 ## Model and trim
 
 `model/biquad.py` builds I_BP/I_in from block figures: alpha_n and alpha_p of
-the CDU, the OTA's gm, gmR of RGM a as a resistor, of its op copy and of RGM
-b, C1 and C2, the conductances on z and x, and what each block pushes into
-vref and takes from it. `benches/model.py` measures them at the row's corner
-on the extracted cells, biased from one trim cell at the operating point that
-the loop sets, and compares the model's f0 (the peak-gain frequency) with the
-transistor filter's at the searched code. It also splits the input noise by
-block, and prints f0, Q, gain and the block figures (gm, both gmR, C1, C2) at
-0, 27 and 70 C.
+the CDU, the OTA's gm, gmR of RGM a as a resistor and of RGM b, C1 and C2,
+the conductances on z and x, the sense cell's transfer from s to bp, and
+what each block pushes into vref and takes from it. `benches/model.py`
+measures them at the row's corner on the extracted cells, biased from one
+trim cell at the operating point that the loop sets, and compares the
+model's f0 (the peak-gain frequency) with the transistor filter's at the
+searched code. It also splits the input noise by block, with the sense
+cell, its sink and the reference chain at bp and the rest shaped by the
+loop, and prints f0, Q, gain and the block figures (gm, both gmR, C1, C2)
+at 0, 27 and 70 C.
 
 In production test a 0.5 nA, 75 Hz tone drives iin, two comparators in the
 tester square the tone and the current that bp sinks, and the trim controller
 (`rtl/trim_sar.sv`, 32.768 kHz) searches the code MSB first from the sign of
-the phase, with a settling wait per trial and a nominal lag of 4.25 clocks
+the phase, with a settling wait per trial and a nominal lag of 4 clocks
 taken off. The search takes about 398 ms (the controller's bench in Icarus). `benches/trim_model.py`
 runs the same search on the model in CI (row trim_select), and
 `make trim-transistors` runs the controller itself against the transistor
