@@ -22,8 +22,6 @@ BLOCKS = [("xdut.xtrim.", "trim"), ("xdut.xcdta.xcdu.", "cdu"), ("xdut.xcdta.xot
           ("xdut.xra.", "rgm_a"), ("xdut.xrb.", "rgm_b"), ("xdut.xsense.", "sense"),
           ("xdut.", "macro")]
 
-# the trim cell's legs are rows of numbered unit devices, listed as one
-UNIT_ARRAY = re.compile(r"(xdut\.xtrim\.x\w+?)_\d+")
 
 BODY = """source benches/trim_search.sp
 set code_value = $trim_code
@@ -79,6 +77,26 @@ def device_of(name):
     if match and not name.endswith("_thermal") and match.group(1) != "spectrum":
         return match.group(1), "resistor", "flicker" if match.group(2) else "total"
     return None
+
+
+def trim_legs(netlist):
+    """The trim cell's unit devices, each mapped to its leg: the model and the
+    nets of its gate and channel, so that a row of units lists as one device
+    in the schematic and extracted alike."""
+    lines = netlist.read_text().lower().splitlines()
+    start = next((index for index, line in enumerate(lines) if line.startswith(".subckt trim ")), None)
+    if start is None:
+        raise spice.SimulationError("split: no trim cell in the netlist")
+    legs = {}
+    for line in lines[start + 1:]:
+        if line.startswith(".ends"):
+            break
+        words = line.split()
+        if len(words) > 5 and words[0].startswith("x") and words[5].startswith("sky130_fd_pr__"):
+            drain, gate, source = words[1], words[2], words[3]
+            ends = "-".join(sorted([drain, source]))
+            legs[f"xdut.xtrim.{words[0]}"] = f"xdut.xtrim.[{ends}, gate {gate}]"
+    return legs
 
 
 def sink_devices(netlist):
@@ -203,18 +221,19 @@ def main():
         print(f"{block}_flicker_pa = {1e12*np.sqrt(block_flicker):.3f}")
 
     # largest devices, named by path and model (extracted cells number theirs)
+    legs = trim_legs(netlist)
     merged = {}
     for path, entry in devices.items():
-        match = UNIT_ARRAY.fullmatch(path)
-        name = f"{match.group(1)}_*" if match else path
-        share = merged.setdefault(name, {"model": entry["model"], "total": 0.0, "flicker": 0.0})
+        name = legs.get(path, path)
+        share = merged.setdefault(name, {"model": entry["model"], "total": 0.0, "flicker": 0.0, "units": 0})
         share["total"] += entry["total"]
         share["flicker"] += entry["flicker"]
+        share["units"] += 1
     ranked = sorted(merged.items(), key=lambda item: -item[1]["total"])[:TOP_DEVICES]
-    print("largest devices (unit rows as one): path, model, total / white / flicker pA")
+    print("largest devices, a trim leg's units as one: path, model, units, total / white / flicker pA")
     for path, entry in ranked:
         white = entry["total"] - entry["flicker"]
-        print(f"  {path} {entry['model']} {1e12*np.sqrt(entry['total']):.2f} / "
+        print(f"  {path} {entry['model']} {entry['units']} {1e12*np.sqrt(entry['total']):.2f} / "
               f"{1e12*np.sqrt(white):.2f} / {1e12*np.sqrt(entry['flicker']):.2f}")
 
 
