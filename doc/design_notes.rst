@@ -724,7 +724,7 @@ ff_hot, first with 64 units of the trim array's own 2.5/8 um:
      - 3.78 nA
      - 8.57 / 8.03 / 9.67 pA
      - 4.76 / 2.48 pA
-   * - 54 units of 5/16 um (committed)
+   * - 54 units of 5/16 um
      - 3.19 nA
      - 7.61 / 7.14 / 8.59 pA
      - 4.37 / 2.28 pA
@@ -732,15 +732,16 @@ ff_hot, first with 64 units of the trim array's own 2.5/8 um:
 The 2.5/8 um units made as much flicker as white noise. The longer units cut
 the flicker as expected, but at the reference diode's gate voltage they
 carry 17% more than the W/L ratio says, so I_S and its white noise rose
-with them until the unit count came down. The 54 units leave 2.99 nA at
-ss_cold (0 C) against the 2.7 nA that the +1 dB peak needs, and the sink's
-1 Hz flicker at bp is 23 fA/rtHz against its own 2qI of 32 fA/rtHz at tt.
-The reference diode is now the other large device (4.51 pA at tt, half of
+with them until the unit count came down. The 54 units left 2.99 nA at
+ss_cold (0 C) against the 2.7 nA that the +1 dB peak needs; the booster
+later took two more (below). The sink's 1 Hz flicker at bp is 23 fA/rtHz
+against its own 2qI of 32 fA/rtHz at tt.
+The reference diode is now the other large device (4.5 pA at tt, half of
 it flicker); it stays at the trim array's units, because a longer diode
 would move every trim output with it.
 
-The booster is compensated by a MIM on its output, the loop's dominant
-pole. A 30 by 30 um unit left 86 deg at rest and 76 deg at the trough, but
+On the schematic the booster is compensated by a MIM on its output, the
+loop's dominant pole. A 30 by 30 um unit left 86 deg at rest and 76 deg at the trough, but
 the sense impedance came to 1.84 / 2.16 / 1.51% of 1/(w0 C2) at f0 and
 3.52 / 4.17 / 2.88% at 2 f0 (``stab`` on the schematic, C2 of 50 units,
 commit f30982c's parent). An 18 by 18 um unit brought them to 0.89 / 1.02 /
@@ -759,7 +760,42 @@ ss_cold / ff_hot (same bench, the tree that commit b3c38cb took).
 The trim controller's nominal lag was taken from the model of the old
 output (4.25 clocks). The model's lag at the tone of a filter whose f0 is
 75 Hz is now 3.96 clocks at tt (``trim_model`` on the schematic, commit
-61ad08e's parent), and the controller takes 16 quarter clocks off.
+61ad08e's parent), and the controller takes 16 quarter clocks off. On the
+extracted cells the model reads 4.01 clocks at tt (whole run of commit
+45ae919), and ``make trim-transistors`` at commit f6f7b6e found the nearest
+code at ss and ff and the code below it at tt (0.85% against 0.51%).
+
+The first whole run on the drawn sense cell and caps (a clean clone of
+commit 8267b28, with the 18 um compensation and 54 sink units) met every row
+but one: the booster kept only 38.6 deg at the trough at ss_cold, extracted,
+against 59 to 63 deg on the schematic. The extracted x node carries about
+1 pF of C2's bottom plates and wiring, which s drives through C2, so the
+loop's second pole at the trough fell to about 2 kHz. The booster's damping
+at the trough goes as the trough current over that capacitance, and the
+impedance at 2 f0 as the booster's gain-bandwidth, so a larger MIM alone
+trades one row for the other: 22 um gave 45.2 deg at 2.58% (``stab`` on
+the extracted cells at three corners, working tree of commit 45ae919's
+parent). Two more sink units raise the trough current at ss_cold from 0.75
+to 0.86 nA. The committed 56 units and 22 um give 47.5 deg at 2.49% at
+ss_cold, and the noise at ff_hot rose from 8.43 to 8.64 pA.
+
+With the output moved, the whole run of commit 45ae919 (extracted) meets
+every row of the specification. Noise is 7.84, 7.31 and 8.64 pA at tt,
+ss_cold and ff_hot, against 17.83, 17.15 and 19.99 pA before the move, with
+the sense sink, the reference diode and the reference giving most of it at
+ff_hot (5.65, 5.07 and 2.98 pA) and every block in the loop under 2 pA.
+Power fell from 96.9 to 86.7 nW at tt, because the OTA now runs at RGM's
+current and RGM a's op is a quarter-size copy.
+
+The planted faults followed the output. RGM a's op no longer feeds bp, so
+the layout slip that drew its copy short (rgm_op_copy_short) moved to the
+copy that now sets the gain, the OTA's xp copy (ota_xp_copy_short, caught
+by function_tt). Two slips on the macro's top level, which the models
+configuration simulates as a schematic, are new: RGM b biased from RGM a's
+trim output, which the model's block deck does not share, so model_f0
+reads 40% between model and transistors (schematic, tt); and C2's s plate
+on VSS, which leaves bp with the sink's DC alone, -56.6 dB at f0 in
+function_tt (schematic, tt, both at commit 61ad08e).
 
 Three benches failed on the way. The dtmos bench still held RGM b's side-2
 gate at vref and read 3.19% for RGM at tt and 70 C; at s it reads 1.18%.

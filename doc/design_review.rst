@@ -25,7 +25,7 @@ fix taken (or the reason for none) and the test or run that covers it now.
        because larger L raises V_SG and with it the well current
      - ``noise`` bench at every corner, block ``.noise`` benches
        (``noise_cdu``, ``noise_ota``, ``noise_rgm``) at 1 Hz and 10 Hz, and
-       the split by block and device (``noise_split``). Open, 17.8, 17.1 and 20.0 pA at tt, ss_cold and ff_hot, whole run of commit 511de7c
+       the split by block and device (``noise_split``). Met since the output moved to C2's current (fourth round below): 7.84, 7.31 and 8.64 pA at tt, ss_cold and ff_hot, whole run of commit 45ae919
    * - DTMOS leakage bounded by V_SG
      - pnp and drain current both follow exp(V_SG/UT), so a V_SG limit does
        not bound their ratio, which is worst at ss and 70 C
@@ -55,13 +55,13 @@ fix taken (or the reason for none) and the test or run that covers it now.
        nearer one. The production procedure runs on the model in CI and
        on transistors through ``make trim-transistors``
      - ``trim_sweep`` and every trimmed bench. trim_select met
-       (0.17, 0.52 and 0.13% at tt, ss_cold and ff_hot, whole run of commit 511de7c)
+       (0.51, 0.09 and 0.91% at tt, ss_cold and ff_hot, whole run of commit 45ae919)
    * - No lead decision, code judged before settling
      - A decision after one period reads the previous code
      - serious
      - The trim controller waits a settling time on every trial and
        takes a nominal lag off the phase decision
-     - trim_logic_bench met (0 failed checks, whole run of commit 511de7c)
+     - trim_logic_bench met (0 failed checks, whole run of commit 45ae919)
    * - Linearity judged by swing
      - HD3 depends on I_peak/I_T once gm follows the bias
      - serious
@@ -232,7 +232,7 @@ each. "Open" again means the covering row is on the pending list.
        rewired loop). The lag that remains shows as about +0.4 dB at tt,
        and the OTA's bias was lowered so that Q stays near 0.94 (whole run
        of commit a372e36, extracted: +0.42 dB, Q 0.93 to 0.95)
-     - function_corners, drift_gain, drift_q. model_f0 met (0.027, 0.029 and 0.057%, whole run of commit 511de7c)
+     - function_corners, drift_gain, drift_q. model_f0 met (0.057, 0.010 and 0.043%, whole run of commit 45ae919)
    * - S11 lvt mirror areas too small
      - A 1:1 mirror of 120 um^2 devices has 2.35% sigma
      - serious
@@ -311,7 +311,7 @@ tests or the scripts. Figures are schematic, with the drawn caps.
        Smaller folds for RGM b and the p path would cut the lag but need
        a second RGM cell and a redrawn CDU
      - function_corners, gain_mismatch, q_mismatch, drift_gain. model_f0
-       met (0.027, 0.029 and 0.057%, whole run of commit 511de7c)
+       met (0.057, 0.010 and 0.043%, whole run of commit 45ae919)
    * - OTA trim unit narrower than the others
      - The OTA's 0.81 um trim unit sits in the narrow-width region, so
        I_ota/I_rgm moved -5.8% (tt), -4.3% (ss) and -7.2% (ff) from 0 to
@@ -426,7 +426,7 @@ The noise row's floor with bp a copy of RGM a led to taking the output from
 C2's current through a ``sense`` cell. A review of that plan, by reading and
 with a behavioural loop model of its own, found the first three items below,
 and a reading of the landed work the last two. Figures are from the whole
-run of commit @RUN@ (extracted) unless an entry says otherwise.
+run of commit 45ae919 (extracted) unless an entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +445,7 @@ run of commit @RUN@ (extracted) unless an entry says otherwise.
      - Every unit of C2 between x and s, the capm plate on s; RGM b reads x
        against s, so s stays out of the loop
      - sense_impedance and sense_impedance_2f0, the sense cell's zs row,
-       thd, q_mismatch. @R1@
+       thd, q_mismatch. Met: 1.18, 1.39 and 1.02% at f0 and 2.09, 2.49 and 1.76% at 2 f0 at tt, ss_cold and ff_hot; THD 1.43% at worst; Q 0.86 to 1.00 over mismatch
    * - R2. The booster at the largest signal
      - At the trough of a +1 dB sample the cascode carries I_S less
        2.24 nA, its gm and the loop's second pole fall about fivefold, and
@@ -454,7 +454,7 @@ run of commit @RUN@ (extracted) unless an entry says otherwise.
      - The stab bench probes the booster at rest and with the cascode at
        that trough; its compensation was sized against the impedance at
        2 f0 with the trough margin kept (design notes)
-     - stability (three loops), booster_trough, thd. @R2@
+     - stability (three loops), booster_trough, thd. Met: 47.5 deg at the trough at ss_cold (48.3 and 50.2 at tt and ff_hot), 67 to 70 deg at rest; THD 1.32 to 1.43%
    * - R3. The chain that feeds the sink
      - The reference diode carries the reference's relative noise to the
        sink, and any mirror between an ib_s line and the sink adds its own
@@ -466,7 +466,7 @@ run of commit @RUN@ (extracted) unless an entry says otherwise.
        one and the sink's 1 Hz flicker against its 2qI; the model's bp group
        holds the sense cell, the sink, the reference diode and the
        reference
-     - noise at every corner, ``noise_split``, ``model``. @R3@
+     - noise at every corner, ``noise_split``, ``model``. Met: 7.84, 7.31 and 8.64 pA; at ff_hot the sink gives 5.65 pA, the reference diode 5.07 and the reference 2.98 (``noise_split`` at commit f6f7b6e, the same circuit); the model reads 7.88, 7.34 and 8.75 pA
    * - R4. No planted circuit fault caught
      - The three circuit faults were patches of drawn cells' schematics,
        which no row simulates
@@ -475,7 +475,7 @@ run of commit @RUN@ (extracted) unless an entry says otherwise.
        simulates as a schematic: RGM b biased from RGM a's trim output, and
        C2's s plate on VSS. The three old patches stay as listed misses
      - faults section of ``signoff run``: rb_bias_from_ra by model_f0,
-       c2_plate_on_vss by function_tt. @R4@
+       c2_plate_on_vss by function_tt. Both caught; the three old patches stay on the pending list
    * - R5. The trim controller's nominal lag
      - The controller's 4.25 clocks came from the model of the old output,
        and 1 deg at 75 Hz is 1.2 clocks
@@ -483,14 +483,14 @@ run of commit @RUN@ (extracted) unless an entry says otherwise.
      - Taken again from the model of the new output, 3.96 clocks at tt, so
        the controller takes 16 quarter clocks off; the transistor trim was
        rerun at three corners
-     - trim_select, ``make trim-transistors``. @R5@
+     - trim_select, ``make trim-transistors``. trim_select met, 0.51, 0.09 and 0.91%; ``make trim-transistors`` at commit f6f7b6e found codes 17, 25 and 11 (0.85, 0.09 and 0.59%), the nearest at ss and ff and one below it at tt
    * - Gain at f0 over mismatch rests on gm/gmR
      - With today's +0.4 dB offset a 1.8% sigma of gm/gmR leaves little of
        the 1 dB
      - moderate
      - The OTA runs at 0.96 gmR and C2 has 54 units, which put the nominal
        gain within 0.1 dB of 0 dB with Q near 0.94
-     - gain_mismatch, q_mismatch. @GAIN@
+     - gain_mismatch, q_mismatch. Met: -0.68 to +0.39 dB over 30 samples a corner, against +0.10 to +0.83 dB before
    * - The stability bench's top level repeats the macro
      - ``stab_top.spice`` and the macro's netlist must change together
      - minor
