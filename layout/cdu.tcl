@@ -46,16 +46,6 @@ proc stack {x y {dir1 v}} {
     via2 $x $y $dir1
 }
 
-proc hwire {layer x1 x2 y width} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] \
-        [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] \
-        [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
-}
-
 # half width of a pfet's bounding box, its well included
 proc pfet_half {l nf} {
     expr {(($nf - 1) * ($l + 0.29) + $l + 0.58) / 2.0 + 0.18}

@@ -16,16 +16,6 @@ proc centred {layer x y width height} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-proc hwire {layer x1 x2 y width} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] \
-        [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] \
-        [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
-}
-
 # via1 with its extra metal along y, as on the strips
 proc via1 {x y} {
     centred via1 $x $y 0.26 0.26
@@ -119,16 +109,7 @@ set ring_bottom -2.0
 set ring_top [expr {$top + 2.0}]
 set edge_bottom [expr {$ring_bottom - 0.5}]
 set edge_top [expr {$ring_top + 0.5}]
-area $ring_left $ring_bottom $ring_right $ring_top
-sky130::subconn_guard_draw
-foreach x [list $ring_left $ring_right] {
-    area [expr {$x - 0.085}] [expr {$ring_bottom + 0.3}] [expr {$x + 0.085}] [expr {$ring_top - 0.3}]
-    sky130::mcon_draw vert
-}
-foreach y [list $ring_bottom $ring_top] {
-    area [expr {$ring_left + 0.3}] [expr {$y - 0.085}] [expr {$ring_right - 0.3}] [expr {$y + 0.085}]
-    sky130::mcon_draw horz
-}
+substrate_ring $ring_left $ring_bottom $ring_right $ring_top
 
 # g: from the top-plate strip out past the bottom plate, down to m2 along
 # the cascode's gate pad, then down the load's and the booster's drain

@@ -244,40 +244,54 @@ foreach name [array names bus_x] {
     set bus_high($name) 0.0
 }
 
+# unit with its source down to the row's tap strip, named in placement order
+proc tapped_unit {name x y width length base} {
+    global serial
+    if {![info exists serial($name)]} {
+        set serial($name) 0
+    }
+    device ${name}_$serial($name) $x $y $width $length
+    incr serial($name)
+    set source [expr {$x + $length + 0.435}]
+    rect metal1 [expr {$source - 0.115}] [expr {$base + 0.03}] [expr {$source + 0.115}] [expr {$y + 0.1}]
+    via mcon $source [expr {$base + 0.205}] 0.085
+}
+
+# dummy's drain to the tap and gate to its source
+proc dummy_ties {x y width length base} {
+    set top [expr {$y + $width}]
+    rect metal1 [expr {$x + 0.145 - 0.115}] [expr {$base + 0.03}] [expr {$x + 0.145 + 0.115}] [expr {$y + 0.1}]
+    via mcon [expr {$x + 0.145}] [expr {$base + 0.205}] 0.085
+    rect metal1 [expr {$x + $length}] [expr {$top - 0.2}] [expr {$x + $length + 0.55}] [expr {$top + 0.39}]
+}
+
+# unit's drain down to its metal2 track
+proc track_stub {x y track} {
+    global track_width
+    rect metal1 [expr {$x + 0.015}] $track [expr {$x + 0.275}] [expr {$y + 0.1}]
+    via via1 [expr {$x + 0.145}] [expr {$track + $track_width / 2.0}] 0.13
+}
+
 # units and their stubs
 for {set row -1} {$row <= $rows} {incr row} {
     set y $diff($row)
-    set tap [expr {$base($row) + 0.205}]
     for {set column -1} {$column <= $columns} {incr column} {
         set name $net($row,$column)
         set output [output_of $name]
         set width $unit_width($output)
         set x [expr {($column + 1) * $pitch}]
-        if {![info exists serial($name)]} {
-            set serial($name) 0
-        }
-        device ${name}_$serial($name) $x $y $width $length
-        incr serial($name)
-
-        # source down to the tap
-        set source [expr {$x + $length + 0.435}]
-        rect metal1 [expr {$source - 0.115}] [expr {$base($row) + 0.03}] [expr {$source + 0.115}] [expr {$y + 0.1}]
-        via mcon $source $tap 0.085
+        tapped_unit $name $x $y $width $length $base($row)
 
         set top [expr {$y + $width}]
         switch $output {
             dummy {
                 incr total_dummies
-                rect metal1 [expr {$x + 0.145 - 0.115}] [expr {$base($row) + 0.03}] [expr {$x + 0.145 + 0.115}] [expr {$y + 0.1}]
-                via mcon [expr {$x + 0.145}] $tap 0.085
-                # gate to source
-                rect metal1 [expr {$x + $length}] [expr {$top - 0.2}] [expr {$x + $length + 0.55}] [expr {$top + 0.39}]
+                dummy_ties $x $y $width $length $base($row)
             }
             default {
                 incr total_units
                 set track $track_y($row,$name)
-                rect metal1 [expr {$x + 0.015}] $track [expr {$x + 0.275}] [expr {$y + 0.1}]
-                via via1 [expr {$x + 0.145}] [expr {$track + $track_width / 2.0}] 0.13
+                track_stub $x $y $track
                 if {$width < 2.5} {
                     # narrow unit: gate up to the row's iref strip
                     rect metal1 [expr {$x + 0.5}] [expr {$top + 0.16}] [expr {$x + $length + 0.08}] [expr {$y + 3.0}]
@@ -338,29 +352,16 @@ set sink_dummies 0
 for {set row 0} {$row < $sink_rows} {incr row} {
     set y $sink_diff($row)
     set top [expr {$y + $sink_width}]
-    set tap [expr {$sink_base($row) + 0.205}]
     set track [expr {$sink_base($row) + 0.76}]
     for {set column -1} {$column <= $sink_columns} {incr column} {
         set name $sink_net($row,$column)
         set x [expr {$sink_left + ($column + 1) * $sink_pitch}]
-        if {![info exists serial($name)]} {
-            set serial($name) 0
-        }
-        device ${name}_$serial($name) $x $y $sink_width $sink_length
-        incr serial($name)
-
-        # source down to the tap
-        set source [expr {$x + $sink_length + 0.435}]
-        rect metal1 [expr {$source - 0.115}] [expr {$sink_base($row) + 0.03}] [expr {$source + 0.115}] [expr {$y + 0.1}]
-        via mcon $source $tap 0.085
+        tapped_unit $name $x $y $sink_width $sink_length $sink_base($row)
         if {$name eq "dummy"} {
             incr sink_dummies
-            rect metal1 [expr {$x + 0.145 - 0.115}] [expr {$sink_base($row) + 0.03}] [expr {$x + 0.145 + 0.115}] [expr {$y + 0.1}]
-            via mcon [expr {$x + 0.145}] $tap 0.085
-            rect metal1 [expr {$x + $sink_length}] [expr {$top - 0.2}] [expr {$x + $sink_length + 0.55}] [expr {$top + 0.39}]
+            dummy_ties $x $y $sink_width $sink_length $sink_base($row)
         } else {
-            rect metal1 [expr {$x + 0.015}] $track [expr {$x + 0.275}] [expr {$y + 0.1}]
-            via via1 [expr {$x + 0.145}] [expr {$track + $track_width / 2.0}] 0.13
+            track_stub $x $y $track
         }
     }
 

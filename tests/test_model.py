@@ -61,14 +61,19 @@ def test_outside_lag():
     assert biquad.lag_cycles(model.phase_at_tone()) == pytest.approx(3.0, rel=1e-3)
 
 
+def white_spectra(key, density):
+    """Block spectra with one block's output white and the rest silent."""
+    frequency = np.array([0.5*1.2**k for k in range(36)])
+    spectra = {name: np.zeros(len(frequency)) for name in ["cz", "ox", "ra", "sb", "rb", "vr"]}
+    spectra["frequency"] = frequency
+    spectra[key] = np.full(len(frequency), density)
+    return spectra
+
+
 def test_white_noise_at_z_refers_to_the_input():
     model = biquad.Biquad(ideal())
-    frequency = [0.5*1.2**k for k in range(36)]
     density = 1e-26
-    spectra = {key: np.zeros(len(frequency)) for key in ["cz", "ox", "ra", "sb", "rb", "vr"]}
-    spectra["frequency"] = np.asarray(frequency)
-    spectra["cz"] = np.full(len(frequency), density)
-    total, shares = model.input_noise(spectra)
+    total, shares = model.input_noise(white_spectra("cz", density))
     expected = math.sqrt(density*(biquad.BAND_HZ[1] - biquad.BAND_HZ[0]))
     assert total == pytest.approx(expected, rel=0.01)
     assert shares["cdu"] == pytest.approx(expected, rel=0.01)
@@ -77,16 +82,12 @@ def test_white_noise_at_z_refers_to_the_input():
 def test_white_noise_at_bp_is_weighed_by_the_band_pass():
     # 1/|H|^2 = 1 + (f0^2/(f b) - f/b)^2 with b = f0/Q, integrated by hand
     model = biquad.Biquad(ideal())
-    frequency = [0.5*1.2**k for k in range(36)]
     density = 1e-27
-    spectra = {key: np.zeros(len(frequency)) for key in ["cz", "ox", "ra", "sb", "rb", "vr"]}
-    spectra["frequency"] = np.asarray(frequency)
-    spectra["sb"] = np.full(len(frequency), density)
     low, high = biquad.BAND_HZ
     b = F0/Q
     weight = ((high - low)*(1 - 2*F0**2/b**2) + F0**4/b**2*(1/low - 1/high)
               + (high**3 - low**3)/(3*b**2))
-    total, shares = model.input_noise(spectra)
+    total, shares = model.input_noise(white_spectra("sb", density))
     assert weight == pytest.approx(9970, rel=0.01)
     assert total == pytest.approx(math.sqrt(density*weight), rel=0.01)
     assert shares["sense"] == pytest.approx(total, rel=1e-9)

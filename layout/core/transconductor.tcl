@@ -354,16 +354,7 @@ foreach net $buses {
 # substrate ring around the block on VSS, with metal1 over its sides
 set ring_bottom [expr {$bottom_edge - $ring_margin}]
 set ring_top [expr {$top_edge + $ring_margin}]
-area $ring_left $ring_bottom $ring_right $ring_top
-sky130::subconn_guard_draw
-foreach x [list $ring_left $ring_right] {
-    area [expr {$x - 0.085}] [expr {$ring_bottom + 0.3}] [expr {$x + 0.085}] [expr {$ring_top - 0.3}]
-    sky130::mcon_draw vert
-}
-foreach y [list $ring_bottom $ring_top] {
-    area [expr {$ring_left + 0.3}] [expr {$y - 0.085}] [expr {$ring_right - 0.3}] [expr {$y + 0.085}]
-    sky130::mcon_draw horz
-}
+substrate_ring $ring_left $ring_bottom $ring_right $ring_top
 
 # nfet ring line on VSS, out to the block ring
 rect metal1 [expr {$ring_left - 0.115}] [expr {$lower_line - 0.115}] \
