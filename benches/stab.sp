@@ -64,21 +64,7 @@ set trough_pm = $tian_pm
 echo "booster loop at the trough unity at $tian_unity Hz"
 alter @i.xdut.xstab.itrough[dc] = 0
 
-* sense impedance against C2's reactance at f0, 1/(w0 C2), at f0 and 2 f0;
-* C2 from its own current and voltage in the same run
-alter @iin[acmag] = 0
-alter @i.xdut.xstab.iprobes[acmag] = 1
-ac lin 1 75 75
-let c2_now = mag(i(v.xdut.xstab.vprobes)/(v(xdut.xstab.x) - v(xdut.xstab.s)))/(2*pi*75)
-let zs_f0_pct = 100*2*pi*75*c2_now*mag(v(xdut.xstab.s)/(1 + i(v.xdut.xstab.vprobes)))
-let c2_pf = 1e12*c2_now
-echo "c2_pf = $&c2_pf"
-echo "zs_f0_pct = $&zs_f0_pct"
-set c2_farad = "$&c2_now"
-ac lin 1 150 150
-let zs_2f0_pct = 100*2*pi*75*$c2_farad*mag(v(xdut.xstab.s)/(1 + i(v.xdut.xstab.vprobes)))
-alter @i.xdut.xstab.iprobes[acmag] = 0
-echo "zs_2f0_pct = $&zs_2f0_pct"
+source benches/sense_impedance.sp
 
 let pm_filter = $filter_pm
 let pm_rgm_a = $rgm_a_pm

@@ -217,3 +217,24 @@ def test_stab_known_resonant_loop(tmp_path, q, pole):
         low, high = (middle, high) if magnitude > 1 else (low, middle)
     margin = 90 - math.degrees(math.atan(low / (2 * math.pi * pole)))
     assert figure(log, "pm_deg") == pytest.approx(margin, abs=0.5)
+
+
+SENSE = (CASES / "sense_impedance.sp.in").read_text()
+
+
+@pytest.mark.parametrize("resistance, inductance, c2", [(200e3, 300.0, 98e-12), (500e3, 0.0, 80e-12)])
+def test_sense_impedance_known_branch(tmp_path, resistance, inductance, c2):
+    code, log = run(tmp_path, SENSE.format(resistance=resistance, inductance=inductance, c2=c2))
+    assert code == 0, log[-2000:]
+    w0 = 2 * math.pi * 75
+    assert figure(log, "c2_pf") == pytest.approx(1e12 * c2, rel=1e-3, abs=0)
+    for name, w in (("zs_f0_pct", w0), ("zs_2f0_pct", 2 * w0)):
+        expected = 100 * math.hypot(resistance, w * inductance) * w0 * c2
+        assert figure(log, name) == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_sense_impedance_fails_without_the_probe(tmp_path):
+    text = SENSE.format(resistance=200e3, inductance=300.0, c2=98e-12).replace("vprobes sc s", "vother sc s")
+    code, log = run(tmp_path, text)
+    assert "Error" in log or code != 0
+    assert not re.search(r"^zs_f0_pct = [-+0-9.eE]+", log, re.MULTILINE)
