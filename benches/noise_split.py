@@ -79,44 +79,38 @@ def device_of(name):
     return None
 
 
-def trim_legs(netlist):
-    """The trim cell's unit devices, each mapped to its leg: the model and the
-    nets of its gate and channel, so that a row of units lists as one device
-    in the schematic and extracted alike."""
+def trim_cell(netlist):
+    """Ports of the trim cell and its devices as (instance, drain, gate,
+    source, model), lower case; the extracted cell numbers its devices."""
     lines = netlist.read_text().lower().splitlines()
     start = next((index for index, line in enumerate(lines) if line.startswith(".subckt trim ")), None)
     if start is None:
         raise spice.SimulationError("split: no trim cell in the netlist")
-    legs = {}
+    devices = []
     for line in lines[start + 1:]:
         if line.startswith(".ends"):
             break
         words = line.split()
         if len(words) > 5 and words[0].startswith("x") and words[5].startswith("sky130_fd_pr__"):
-            drain, gate, source = words[1], words[2], words[3]
-            ends = "-".join(sorted([drain, source]))
-            legs[f"xdut.xtrim.{words[0]}"] = f"xdut.xtrim.[{ends}, gate {gate}]"
-    return legs
+            devices.append((words[0], words[1], words[2], words[3], words[5]))
+    return lines[start].split()[2:], devices
 
 
-def sink_devices(netlist):
+def trim_legs(devices):
+    """Each trim device mapped to its leg, named by the nets of its channel and
+    gate, so that a row of units lists as one device in the schematic and
+    extracted alike."""
+    return {f"xdut.xtrim.{name}": f"xdut.xtrim.[{'-'.join(sorted([drain, source]))}, gate {gate}]"
+            for name, drain, gate, source, _ in devices}
+
+
+def sink_devices(ports, devices):
     """Instances of the trim cell's sink leg: nfet_01v8 devices with a drain or
-    source on its port ib_s (the extracted cell numbers its devices)."""
-    lines = netlist.read_text().lower().splitlines()
-    start = next((index for index, line in enumerate(lines) if line.startswith(".subckt trim ")), None)
-    if start is None:
-        raise spice.SimulationError("split: no trim cell in the netlist")
-    ports = lines[start].split()[2:]
+    source on its port ib_s."""
     if "ib_s" not in ports:
         raise spice.SimulationError("split: the trim cell has no port ib_s")
-    found = []
-    for line in lines[start + 1:]:
-        if line.startswith(".ends"):
-            break
-        words = line.split()
-        if len(words) > 5 and words[0].startswith("x") and words[5] == "sky130_fd_pr__nfet_01v8" \
-                and "ib_s" in (words[1], words[3]):
-            found.append(words[0])
+    found = [name for name, drain, _, source, model in devices
+             if model == "sky130_fd_pr__nfet_01v8" and "ib_s" in (drain, source)]
     if not found:
         raise spice.SimulationError("split: no device on the trim cell's ib_s")
     return found
@@ -198,8 +192,9 @@ def main():
 
     # the sense cell's sink: its flicker at bp at 1 Hz against its own 2qI;
     # bp's DC is the sink's current
+    ports, trim_devices = trim_cell(netlist)
     sink_names = [f"onoise.m.xdut.xtrim.{name}.msky130_fd_pr__nfet_01v8.1overf"
-                  for name in sink_devices(netlist)]
+                  for name in sink_devices(ports, trim_devices)]
     missing = [name for name in sink_names if name not in vectors]
     if missing:
         raise spice.SimulationError(f"split: no flicker vector {missing[0]}")
@@ -221,7 +216,7 @@ def main():
         print(f"{block}_flicker_pa = {1e12*np.sqrt(block_flicker):.3f}")
 
     # largest devices, named by path and model (extracted cells number theirs)
-    legs = trim_legs(netlist)
+    legs = trim_legs(trim_devices)
     merged = {}
     for path, entry in devices.items():
         name = legs.get(path, path)

@@ -32,11 +32,9 @@ meas tran g_final avg v(xdut.xsense.g) from=$&from_time to=$&end_time
 let s_error = abs(v(xdut.s) - s_final) - 2m
 meas tran booster_time when s_error=0 cross=LAST
 let booster_ms = 1e3*booster_time
-let s_v = s_final
-let g_v = g_final
 echo "booster_ms = $&booster_ms"
-echo "s_v = $&s_v"
-echo "g_v = $&g_v"
+echo "s_v = $&s_final"
+echo "g_v = $&g_final"
 
 source benches/settle.sp
 let settle_ms = 1e3*$settle_s

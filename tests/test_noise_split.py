@@ -32,11 +32,11 @@ def netlist(tmp_path, text):
 
 
 def test_sink_devices_are_the_nfets_on_ib_s(tmp_path):
-    assert split.sink_devices(netlist(tmp_path, TRIM)) == ["x2", "x3"]
+    assert split.sink_devices(*split.trim_cell(netlist(tmp_path, TRIM))) == ["x2", "x3"]
 
 
 def test_trim_legs_group_units_by_their_nets(tmp_path):
-    legs = split.trim_legs(netlist(tmp_path, TRIM))
+    legs = split.trim_legs(split.trim_cell(netlist(tmp_path, TRIM))[1])
     assert legs["xdut.xtrim.x0"] == legs["xdut.xtrim.x1"]
     assert legs["xdut.xtrim.x2"] == legs["xdut.xtrim.x3"]
     assert len(set(legs.values())) == 3
@@ -50,4 +50,4 @@ def test_trim_legs_group_units_by_their_nets(tmp_path):
 ])
 def test_sink_devices_fail_on_a_netlist_without_the_leg(tmp_path, text):
     with pytest.raises(split.spice.SimulationError):
-        split.sink_devices(netlist(tmp_path, text))
+        split.sink_devices(*split.trim_cell(netlist(tmp_path, text)))
