@@ -78,9 +78,10 @@ blocks:
 	signoff sim signoff/rowan_biquad.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot -j $(BLOCK_JOBS) \
 	  --out build/blocks
 
-# the shortest benches at the crossings, outside CI; spec/table.md holds the results
-CROSSING_BENCHES := func gout gm_slope dtmos headroom
-CROSSINGS := ss_0c_1v0,ss_0c_1v2,ss_70c_1v0,ff_70c_1v0,ff_70c_1v2,ff_0c_1v0,ss_lowcap,ff_highcap
+# the shortest benches and thd at the crossings, outside CI; spec/table.md holds
+# the results
+CROSSING_BENCHES := thd func gout gm_slope dtmos headroom
+CROSSINGS := ss_0c_1v0,ss_0c_1v2,ss_70c_1v0,ff_70c_1v0,ff_70c_1v2,ff_0c_1v0,ff_0c_1v2,ss_lowcap,ff_highcap
 crossings: layout
 	signoff sim crossings/rowan_biquad.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
 
