@@ -471,16 +471,17 @@ of gm.
 Crossings
 ---------
 
-``make crossings`` runs the shortest benches at the specification's
-crossings, outside CI. The table holds its run on commit a372e36 with the
-Makefile of the next commit (264 s, every cell extracted). The ss crossings
-carry high resistance and capacitance and the ff ones low, except the last
-two, which set the transistors against the passives. ss_lowcap is ss at
-1.0 V and 0 C with low resistance and capacitance, and ff_highcap is ff at
-1.2 V and 70 C with high resistance and capacitance. The dtmos bench runs at
-70 C and the gout bench at 0, 27 and 70 C at every crossing, because their
-rows say so. The gain is function_corners' figure, and headroom is the least
-margin over 4 U_T that the ``headroom`` bench prints.
+``make crossings`` runs the shortest benches and thd at the
+specification's crossings, outside CI. The table holds its run on commit
+d5ec908 (27 minutes on 6 jobs, beside another simulation job, every cell
+extracted). The ss crossings carry high resistance and capacitance and the
+ff ones low, except the last two, which set the transistors against the
+passives. ss_lowcap is ss at 1.0 V and 0 C with low resistance and
+capacitance, and ff_highcap is ff at 1.2 V and 70 C with high resistance
+and capacitance. The dtmos bench runs at 70 C and the gout bench at 0, 27
+and 70 C at every crossing, because their rows say so. The gain is
+function_corners' figure, and headroom is the least margin over 4 U_T that
+the ``headroom`` bench prints.
 
 .. list-table::
    :header-rows: 1
@@ -492,76 +493,106 @@ margin over 4 U_T that the ``headroom`` bench prints.
      - g_z + g_x, worst (%)
      - gm slope OTA / RGM
      - Headroom (mV)
+     - THD (%)
    * - ss, 0 C, 1.0 V
-     - 24
-     - +0.32
-     - 1.53
-     - 2.46
-     - 0.989 / 0.988
-     - 39
-   * - ss, 0 C, 1.2 V
-     - 24
-     - +0.39
-     - 1.52
-     - 2.44
-     - 0.989 / 0.988
-     - 145
-   * - ss, 70 C, 1.0 V
-     - 24
-     - +0.28
-     - 1.53
-     - 2.46
-     - 0.987 / 0.988
-     - 30
-   * - ff, 70 C, 1.0 V
-     - 10
-     - +0.30
-     - 0.99
-     - 1.37
-     - 0.985 / 0.987
-     - -19 (miss)
-   * - ff, 70 C, 1.2 V
-     - 10
-     - +0.23
-     - 0.99
-     - 1.36
-     - 0.985 / 0.987
-     - -17 (miss)
-   * - ff, 0 C, 1.0 V
-     - 10
-     - +0.35
-     - 0.99
-     - 1.37
-     - 0.987 / 0.986
-     - 97
-   * - ss_lowcap
-     - 7
-     - +0.38
-     - 1.89
-     - 2.46
-     - 0.989 / 0.988
-     - 57
-   * - ff_highcap
-     - 27
-     - +0.14
-     - 0.79
-     - 1.36
-     - 0.985 / 0.987
-     - -8 (miss)
+     - 26
+     - -0.16
+     - 1.57
+     - 1.96
+     - 0.988 / 0.988
+     - -30 (miss)
+     - 0.98
 
-Every row that the benches judge is met. The headroom misses are all one
-leg. At ff and 70 C, p sits at 0.19 V, and the top device of RGM b's on
-copy, which drains into p, has about 3.4 U_T instead of 4. p is the
-self-cascoded lvt diode of the CDU's p path, about 120 nS, so the leg's
-loss of output resistance costs little current. The ``on_loss`` bench
-measures it on a copy of RGM b held at the filter's levels, as the leg's
-current with its drain at p against 0.2 V above p. It reads 0.32% at tt,
-0.43% at ss_cold and 0.27% at ff_hot (schematic, commit 511de7c, and the
-same in ``make blocks`` of that commit's whole run, extracted), and the case
-is on the pending list with that figure rather than mended. dtmos_leak at
-ss_lowcap, 1.89% against 2%, is the thinnest margin of the run; the low
-capacitance makes the search pick code 7, and the smaller currents leave the
-wells' share larger.
+   * - ss, 0 C, 1.2 V
+     - 26
+     - -0.15
+     - 1.58
+     - 1.94
+     - 0.988 / 0.988
+     - 146
+     - 0.96
+
+   * - ss, 70 C, 1.0 V
+     - 26
+     - -0.30
+     - 1.57
+     - 1.96
+     - 0.989 / 0.989
+     - 29
+     - 0.81
+
+   * - ff, 70 C, 1.0 V
+     - 11
+     - -0.24
+     - 0.99
+     - 1.06
+     - 0.988 / 0.988
+     - -19 (miss)
+     - 1.14
+
+   * - ff, 70 C, 1.2 V
+     - 11
+     - -0.25
+     - 1.00
+     - 1.05
+     - 0.988 / 0.988
+     - -18 (miss)
+     - 1.13
+
+   * - ff, 0 C, 1.0 V
+     - 11
+     - -0.14
+     - 0.99
+     - 1.06
+     - 0.985 / 0.985
+     - -9 (miss)
+     - 1.45
+
+   * - ff, 0 C, 1.2 V
+     - 11
+     - -0.13
+     - 1.00
+     - 1.05
+     - 0.985 / 0.985
+     - 98
+     - 1.41
+
+   * - ss_lowcap
+     - 9
+     - -0.11
+     - 1.94
+     - 1.96
+     - 0.988 / 0.988
+     - -24 (miss)
+     - 1.41
+
+   * - ff_highcap
+     - 29
+     - -0.29
+     - 0.80
+     - 1.05
+     - 0.988 / 0.988
+     - -9 (miss)
+     - 0.78
+
+Every row that the benches judge is met. THD is highest at ff and 0 C and
+at ss_lowcap, the two cases with the least trimmed current against the
+2 nA input (see "THD above 2% at the lowest trimmed currents"). The
+headroom misses are two kinds of leg. At ff and 70 C, and at ff_highcap,
+p sits near 0.19 V, and the top device of RGM b's on copy, which drains
+into p, has about 3.4 U_T instead of 4. p is the self-cascoded lvt diode of
+the CDU's p path, about 120 nS, so the leg's loss of output resistance
+costs little current. The ``on_loss`` bench measures it on a copy of RGM b
+held at the filter's levels, as the leg's current with its drain at p
+against 0.2 V above p. It reads 0.32% at tt, 0.43% at ss_cold and 0.27% at
+ff_hot (``make blocks`` of the whole run of commit d5ec908, extracted). At
+ss and 0 C, at ss_lowcap and at ff, 0 C and 1.0 V the trim outputs' lvt
+cascodes sit under their floor, 30, 24 and 9 mV at worst, while the legs
+and cascode as one stack keep their margin. Both cases are on the pending
+list with these figures rather than mended. dtmos_leak at ss_lowcap, 1.94%
+against 2%, is the thinnest margin of the run; the low capacitance makes
+the search pick code 9, and the smaller currents leave the wells' share
+larger.
 
 f0 followed the supply through the trim legs
 --------------------------------------------
@@ -829,3 +860,88 @@ ones, cell by cell in the failed run's netlist, brought the operating point
 back. With an odd row count the script now draws that gap as a VSS tooth
 for the dummies alone and runs the VSS spine up to it.
 
+
+THD above 2% at the lowest trimmed currents
+-------------------------------------------
+
+The thd row was met at its own corners (1.35, 1.32 and 1.43% at tt, ss_cold
+and ff_hot, whole run of commit 45ae919), but the same bench read 2.10% at
+ff, 0 C and 1.0 V and 2.05% at 1.2 V (code 11), 1.61% at tt and 0 C, and
+2.40% at the ss_lowcap crossing, ss transistors with low R and C at 0 C and
+1.0 V (code 8) (``signoff sim`` of ``thd`` at commit 9aa6988, extracted).
+The second harmonic led, 1.81% at ff, 0 C and 1.0 V. Over these cases THD
+went roughly as the inverse square of the trimmed current. The input is a
+fixed 2 nA, while the PTAT bias is least at 0 C and a die with low MIM
+capacitance selects a low code, so the cores' current swing is largest
+against their DC there.
+
+A one-off deck of the whole filter at ff, 0 C, 1.0 V and code 11 (the
+extracted cells of that run, not part of the project) put zero-volt
+sources at every block's ports and fitted each block's output current to
+its input and the input's derivative. The OTA, RGM a, RGM b and the CDU
+each left about 1% of second harmonic of their own. The OTA alone, driven
+at z with the filter's 58 mV, gave 0.99% second harmonic at 75 Hz, 0.25%
+at 7.5 Hz and 0.23% from its DC transfer, so most of it is dynamic. Each
+side of a core drains into a fold diode whose pole, near 3 kHz here, moves
+with the side's current, and that current swings by about three quarters
+of its DC. Putting a linear source with the fitted gm in place of one block
+at a time gave 1.15% for the OTA, 1.71% for RGM a and 2.37% for RGM b,
+whose own share partly cancels the others. The OTA also made most of the
+third and fifth harmonics, because z swings about 1.9 n U_T at 0 C.
+
+Three changes were simulated in the same deck, with the OTA and RGM
+schematics, at ff (code 11) and at ss_lowcap (code 8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - THD at ff, 0 C, 1.0 V
+     - THD at ss_lowcap
+     - Cost
+   * - none (schematic OTA and RGM)
+     - 2.07%
+     - 2.36%
+     -
+   * - fold diodes and their copies at L = 8 um in the OTA and RGM
+     - 1.73%
+     - 1.98%
+     - twice the folds' flicker, and the copies that set the gain at half
+       the area
+   * - every loop current and both capacitors 1.2 times larger
+     - 1.43%
+     - 1.46%
+     - C2 larger by 1.2 puts the sense impedance at 2 f0 near 3.0% at
+       ss_cold by hand, against its 3%
+   * - the OTA, RGM a and C1 at 1.25 times their current and size
+     - 1.45%
+     - 1.47%
+     - about 9 nA, and 11 MIM units
+
+The last is committed, at 56/44, the nearest ratio that a symmetric caps
+array gives. gm, gmR_a and C1 grow together, so B = gmR_a/C1, Q
+and the gain at f0 stay where they were, z swings 44/56 as far, and the OTA's
+and RGM a's sides carry 56/44 of their DC for the same signal, which also
+moves each fold's pole up by that factor. RGM b, C2, the CDU and the sense
+cell are unchanged, so w0 and the sense rows are too. The rgm cell's bias
+diode is 50.3 um wide instead of 64 and the OTA's 52.25 instead of 66.5,
+which keeps the OTA at 0.96 of RGM a. RGM b shares the rgm cell, so its trim
+unit is 1.965 um instead of 2.5, and it keeps its former current. C1 has 56
+units and C2 keeps 54. The caps array is 7 rows of 16 columns, where a
+plain checkerboard of column pairs is no longer point-symmetric, so the
+right half mirrors the left one, and the two units at the centre are
+dummies.
+
+The whole run of commit d5ec908 (extracted) reads THD of 1.04, 0.98 and
+1.13% at tt, ss_cold and ff_hot, and the new row thd_cold, the thd bench at
+0 C and both supply ends at every process corner, 1.16 / 1.14% at tt,
+0.98 / 0.96% at ss_cold and 1.45 / 1.41% at ff (1.0 / 1.2 V). ``make
+crossings`` on commit d5ec908 gave 1.41% at ss_lowcap (code 9), and every
+crossing under 1.5% (Crossings below). Power
+rose from 86.7 to 93.0 nW at tt, and the noise at ff_hot from 8.64 to
+8.75 pA. The narrower bias diodes take about 11 mV more from the OTA's and
+RGM a's trim outputs at ss_cold, where their cascodes now sit 27.9 and
+29.6 mV under 4 U_T (pending list), and supply_tone at ss_cold rose from
+4.5 to 5.6 pA. The trim controller's nominal lag was set on the former
+circuit. The model's lag at a 75 Hz f0 fell from 4.01 to 3.72 clocks at
+tt, and the controller keeps 16 quarter clocks (see the datasheet).
