@@ -53,7 +53,7 @@ Pins
      - signal current into n, a self-cascoded lvt diode at 0.19 to 0.30 V over the corners (as its twin p reads in the headroom bench of the run below, extracted)
    * - bp
      - current out
-     - sinks I_S + i_BP from a current-mirror input at VDD (a diode-connected pfet); I_S is the sense cell's DC sink, an untrimmed PTAT leg of the trim cell's reference mirror, 3.31 nA at tt, 3.10 nA at ss_cold and 3.70 nA at ff_hot at each corner's temperature (headroom bench in ``make blocks`` of the run below, extracted) and at least 2.88 nA at 0 C (row sink_floor); the bench's load drops 0.22 to 0.49 V (same headroom bench)
+     - sinks I_S + i_BP from a current-mirror input at VDD (in the benches a diode-connected pfet_01v8 of W/L 40/0.2 um); I_S is the sense cell's DC sink, an untrimmed PTAT leg of the trim cell's reference mirror, 3.31 nA at tt, 3.10 nA at ss_cold and 3.70 nA at ff_hot at each corner's temperature (headroom bench in ``make blocks`` of the run below, extracted) and at least 2.88 nA at 0 C (row sink_floor); the benches' load drops 0.22 to 0.49 V (same headroom bench)
    * - iref
      - current in
      - 5 nA PTAT (5 nA at 27 C) from a cascoded source at VDD
@@ -67,9 +67,24 @@ the lowest bp at which the gain at f0 moves by no more than 0.1 dB. The
 in series with the load and finds 0.145 V at tt, 0.146 V at ss_cold and
 0.179 V at ff_hot (``make blocks`` of the run below, extracted). The stack
 under bp is the sink and the sense cascode, with s held near 0.27 to 0.37 V
-by the booster. With the bench's diode load bp sits at 0.73, 0.51 and
+by the booster. With the benches' load bp sits at 0.73, 0.51 and
 0.98 V, so a host's mirror input may drop up to 0.95 V at tt, 0.85 V at
 ss_cold (1.0 V) and 1.02 V at ff_hot (1.2 V) below VDD.
+
+These drops hold the gain at f0, not THD. With a DC source in series with
+the benches' load that brings bp down to 0.15 V (0.18 V at 1.2 V), which
+is the drops above at the three corners, THD reads 1.99% at tt, 1.83% at
+ss_cold and 1.97% at ff_hot, next to the 2% limit, and over it at three of
+the six 0 C conditions of row thd_cold: 2.07% at tt and 2.44% at ff, both
+at 1.0 V, and 2.20% at ff and 1.2 V. With a diode-connected pfet_01v8 of
+W/L 2/2 um as the load it reads 2.32% at ss_cold, and up to 2.63% (ff,
+1.0 V) at row thd_cold's conditions. These figures come from the thd
+bench with its load changed in a copy of commit e652f0c, run once on the
+extracted cells at the three corners and at row thd_cold's conditions;
+they are not part of ``make`` or CI. The THD rows (thd and thd_cold), the
+supply-tone row and the noise row are met with the benches' load, which
+drops 0.22 to 0.49 V over the corners, so a host's mirror input must drop
+no more than that load does at the same corner.
 
 Operating conditions
 --------------------
@@ -538,7 +553,9 @@ Trim procedure
 
 The code is set once in production test, at 27 C and 1.1 V:
 
-#. Apply a 75 Hz current tone of 0.5 nA peak to ``iin``. A full-scale
+#. Apply a 75 Hz current tone of 0.5 nA peak to ``iin``, from a source
+   with no more than 5 pF at ``iin``, as in the benches. More capacitance
+   there adds lag, and the search then ends on a higher code. A full-scale
    tone of 2 nA swings the output by half its DC, and the fundamental then
    lags about 2 clocks less than the small-signal filter whose f0 the
    specification sets, which ends the search a code low.

@@ -189,7 +189,7 @@ and both sets of results.
 |---|---|
 | VDD, VSS | 1.0 to 1.2 V supply |
 | iin | input current into n, the drain of a self-cascoded lvt diode (0.19 to 0.30 V over the corners, as its twin p reads in the headroom bench of `make blocks` in the run above, extracted) |
-| bp | band-pass output, sinks I_S + i_BP from a current-mirror input at VDD, with I_S the sense cell's sink (3.3 nA at 27 C, PTAT, untrimmed); the bench's load drops 0.22 to 0.49 V (same headroom bench), and the gain at f0 holds within 0.1 dB down to bp = 0.18 V at every corner (compliance bench, `make blocks` of the run above) |
+| bp | band-pass output, sinks I_S + i_BP from a current-mirror input at VDD, with I_S the sense cell's sink (3.3 nA at 27 C, PTAT, untrimmed); the benches' load, a diode-connected pfet_01v8 of W/L 40/0.2 um, drops 0.22 to 0.49 V (same headroom bench), and the gain at f0 holds within 0.1 dB down to bp = 0.18 V at every corner (compliance bench, `make blocks` of the run above); THD needs a mirror input that drops no more than that load at the same corner, as it exceeds 2% at 0 C with bp near the compliance level (datasheet, Pins) |
 | iref | 5 nA PTAT reference current into the macro |
 | b0..b4 | trim code, CMOS levels (1 = VDD); the search selects code 18 at tt |
 
