@@ -35,22 +35,13 @@ vra ra vr dc 0 ac 1
 vopa opa opal dc 0
 xloada opal opal VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* rgm with in driven, on held at z's level: gmR
+* rgm with in driven, on held at z's level: gmR and the input well
 xrgmt VDD 0 rt vr opt ont ibt rgm
 bibt ibt 0 i = 5n*2.5/4*(temper + 273.15)/300.15
 vrt rt vr dc 0 ac 1
 vont ont vr dc 0
 vopt opt optl dc 0
 xloadt optl optl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
-
-* rgm as RGM b, on its narrower trim unit of 1.965 um, in driven: the input
-* well on x
-xrgmb VDD 0 rb vr opb onb ibb rgm
-bibb ibb 0 i = 5n*1.965/4*(temper + 273.15)/300.15
-vrb rb vr dc 0 ac 1
-vonb onb vr dc 0
-vopb opb opbl dc 0
-xloadb opbl opbl VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 .control
 op
@@ -65,7 +56,7 @@ let cdu_z = -1e9*real(i(vzc))
 let ota_in = -1e9*real(i(vzo))
 let ota_xp = -1e9*real(i(vxpx))
 let rgm_res = -1e9*real(i(vra))
-let rgm_in = -1e9*real(i(vrb))
+let rgm_in = -1e9*real(i(vrt))
 let gmr = -1e9*real(i(vont))
 let rgm_a = rgm_res - gmr
 

@@ -12,7 +12,7 @@ brep 0 rep i = 5n*2.5/4/4*(temper + 273.15)/300.15
 xrep rep rep 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * xn level from a copy of the macro's diode on xn at a quarter of one tail
-ixn diode 0 dc {5n*2.5/4*82/52.25/4}
+ixn diode 0 dc {5n*2.5/4*82/66.5/4}
 xdiode diode diode VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * xp held at the x level, xn at the diode's

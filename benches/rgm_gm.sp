@@ -12,7 +12,7 @@ brep 0 rep i = 5n*2.5/4/4*(temper + 273.15)/300.15
 xrep rep rep 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * op level from a copy of the macro's diode on op at a quarter of one tail
-bop diode 0 i = 5n*2.5/4*82/50.3/4*(temper + 273.15)/300.15
+bop diode 0 i = 5n*2.5/4*82/64/4*(temper + 273.15)/300.15
 xdiode diode diode VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * on held at the z level, as in RGM a, op at the diode's

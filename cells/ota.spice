@@ -9,7 +9,7 @@
 .subckt ota VDD VSS z vref xp xn ib
 
 * bias diode and self-cascoded copies
-xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=52.25 l=16 as=15.1525 ad=15.1525 ps=105.08 pd=105.08
+xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=66.5 l=16 as=19.285 ad=19.285 ps=133.58 pd=133.58
 xt1 t1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=82 l=16 as=23.78 ad=23.78 ps=164.58 pd=164.58
 xt1c s1 ib t1 VDD sky130_fd_pr__pfet_01v8 w=200 l=1 as=58 ad=58 ps=400.58 pd=400.58
 xt2 t2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=82 l=16 as=23.78 ad=23.78 ps=164.58 pd=164.58

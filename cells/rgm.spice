@@ -9,10 +9,8 @@
 
 .subckt rgm VDD VSS in vref op on ib
 
-* bias diode and self-cascoded copies: tails and on source match. Each
-* carries 82/50.3 of the trim output, so a side stays near twice the 2 nA
-* signal at code 8 and 0 C; RGM b's narrower trim unit takes it back.
-xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=50.3 l=16 as=14.587 ad=14.587 ps=101.18 pd=101.18
+* bias diode and self-cascoded copies: tails and on source match
+xpb ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=16 as=18.56 ad=18.56 ps=128.58 pd=128.58
 xt1 t1 ib VDD VDD sky130_fd_pr__pfet_01v8 w=82 l=16 as=23.78 ad=23.78 ps=164.58 pd=164.58
 xt1c s1 ib t1 VDD sky130_fd_pr__pfet_01v8 w=200 l=1 as=58 ad=58 ps=400.58 pd=400.58
 xt2 t2 ib VDD VDD sky130_fd_pr__pfet_01v8 w=82 l=16 as=23.78 ad=23.78 ps=164.58 pd=164.58

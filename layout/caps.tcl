@@ -1,18 +1,16 @@
-# caps: C1 (56 units, z to VSS) and C2 (54 units, s to x), common centroid, dummy ring
+# caps: C1 (44 units, z to VSS) and C2 (54 units, s to x), common centroid, dummy ring
 
-# Array of 7 rows by 16 columns in a ring of dummies. The columns go in
-# pairs, and the pairs form a checkerboard, so a C2 unit faces C1 across the
-# narrow column gap on one side only, not two as in a plain checkerboard,
-# which keeps x's sidewall coupling to VSS down. With an even number of
-# pairs a plain checkerboard is not point-symmetric, so the right half
-# mirrors the left one: a pair counts from the nearer side, and the two
-# middle pairs are of one kind. That gives 56 units of each. The two units
-# at the array's centre, both C2, are dummies, which leaves 54 of C2, and
-# the pattern stays point-symmetric about the centre, so both centroids fall
-# there.
+# Array of 7 rows by 14 columns in a ring of dummies. The columns go in
+# pairs, and the pairs form a checkerboard with C1 where row + pair is even,
+# so a C2 unit faces C1 across the narrow column gap on one side only, not
+# two as in a plain checkerboard, which keeps x's sidewall coupling to VSS
+# down. The checkerboard gives C1 25 pairs; the centre pair and two pairs
+# placed point-symmetric about it go to C2. That leaves 44 units of C1 and 54
+# of C2, and the pattern stays point-symmetric about the array's centre, so
+# both centroids fall there.
 set rows 7
-set columns 16
-set centre_dummies {{4 8} {4 9}}
+set columns 14
+set swapped {{4 4} {2 2} {6 6}}
 set pitch_x 33.0
 set pitch_y 35.0
 
@@ -62,16 +60,15 @@ proc gap_middle {gap} {
 }
 
 proc unit_kind {row column} {
-    global rows columns centre_dummies
+    global rows columns swapped
     if {$row == 0 || $column == 0 || $row == $rows + 1 || $column == $columns + 1} {
         return dummy
     }
-    if {[list $row $column] in $centre_dummies} {
-        return dummy
-    }
     set pair [expr {($column + 1) / 2}]
-    set from_side [expr {min($pair, $columns / 2 + 1 - $pair)}]
-    expr {($row + $from_side) % 2 == 1 ? "c1" : "c2"}
+    if {[list $row $pair] in $swapped} {
+        return c2
+    }
+    expr {($row + $pair) % 2 == 0 ? "c1" : "c2"}
 }
 
 file mkdir build/layout
@@ -96,7 +93,7 @@ for {set row 1} {$row <= $rows} {incr row} {
         incr column_sum($kind) $column
     }
 }
-if {$count(c1) != 56 || $count(c2) != 54} {
+if {$count(c1) != 44 || $count(c2) != 54} {
     error "caps: the pattern has $count(c1) units of C1 and $count(c2) of C2"
 }
 foreach kind {c1 c2} {

@@ -10,7 +10,7 @@
 # tall devices, the nfet cascodes among them
 set upper {
     {VDD {
-        {xpb  pfet 50.3 16 1 {ib VDD} ib VDD}
+        {xpb  pfet 64 16 1 {ib VDD} ib VDD}
         {xt1  pfet 82 16 1 {t1 VDD} ib VDD}
         {xt1c pfet 200 1 1 {s1 t1} ib VDD}
     }}

@@ -16,7 +16,7 @@ set unit_width(ref) 2.5
 set unit_width(dummy) 2.5
 set unit_width(ota) 2.5
 set unit_width(ra) 2.5
-set unit_width(rb) 1.965
+set unit_width(rb) 2.5
 set unit_width(cdu) 2.5
 
 # cascode row below the array, in the order drawn

@@ -114,8 +114,7 @@ class Biquad:
             (self.t_s.k0 < 0, "bp must sink less as C2 pushes current into s"),
             (self.y_a.a > 0, "RGM a must load z"),
             (self.c1.b > 0 and self.c2.b > 0, "C1 and C2 must be positive"),
-            (self.c2.b > 0 and 0.7 < self.c1.b/self.c2.b < 1.4,
-             "C1 and C2 must lie within a factor of 1.4 of each other"),
+            (self.c1.b < self.c2.b, "C1 must be the smaller capacitor"),
             (self.y_r.a > 0, "vref must have a conductance to ground"),
         ]
         broken = [reason for holds, reason in rules if not holds]

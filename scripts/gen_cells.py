@@ -6,11 +6,8 @@ from pathlib import Path
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 # output name -> unit width in um; the reference diode is 104 units of 2.5 um
-# (260 um) for 5 nA, so an output carries 5 nA x unit/4 x (52 + code)/65.
-# The rgm cell mirrors its bias at 82/50.3, which RGM a needs for THD at the
-# lowest codes and 0 C (C1 and gmR_a both grew by 56/44), and RGM b's unit
-# is narrower by 44/56, so RGM b keeps the current that it had before.
-TRIM_OUTPUTS = {"ota": 2.5, "ra": 2.5, "rb": 1.965, "cdu": 2.5}
+# (260 um) for 5 nA, so an output carries 5 nA x unit/4 x (52 + code)/65
+TRIM_OUTPUTS = {"ota": 2.5, "ra": 2.5, "rb": 2.5, "cdu": 2.5}
 REF_UNIT = 2.5
 REF_UNITS = 104
 BASE_UNITS = 52
@@ -24,13 +21,10 @@ CASCODE_L = 4
 CASCODE_UNITS = 5
 REF_CASCODE_UNITS = 8
 MIM_UNIT = 30
-# C1 and RGM a's gmR are both 56/44 of what f0 and Q alone ask, so z swings
-# less for the 2 nA input and the OTA and RGM a stay linear at the lowest
-# codes and 0 C. C2 = (gm/gmR_a)(gmR_b/gmR_a) C1/Q^2 with the OTA at 0.96
-# gmR_a and RGM b at 44/56 of it, 48 units, and 12% more to take back the
-# rise of Q that the loop's excess phase gives (about 0.057 rad at f0,
-# model bench at tt)
-C1_UNITS = 56
+C1_UNITS = 44
+# C2 = gm/gmR x C1/Q^2 with the OTA at 0.96 gmR, 48 units, and 12% more to
+# take back the rise of Q that the loop's excess phase gives (about 0.057
+# rad at f0, model bench at tt)
 C2_UNITS = 54
 # the sense cell's DC sink: an untrimmed leg of the reference mirror wired
 # straight to s, no switch and no cascode. Its noise reaches bp unshaped, so
