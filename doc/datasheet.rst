@@ -9,14 +9,14 @@ netlists. The top level that joins them is still a schematic, so the macro
 has no GDS, pins or abstract of its own yet. It takes a current into
 ``iin`` and sinks the band-passed current at ``bp``, centred at 75 Hz with
 Q = 0.94 and 0 dB at f0, from a 1.0 to 1.2 V supply over 0 to 70 C. It
-draws 93 nW at 1.1 V and code 16, and 122 nW at code 31 and 1.2 V (power
+draws 87 nW at 1.1 V and code 16, and 113 nW at code 31 and 1.2 V (power
 bench, extracted, the run below). A 5-bit code sets f0 against process
 spread, once, at 27 C, and with a 5 nA PTAT reference f0 then stays within
-7.6% of 75 Hz over supply and temperature (row f0_drift, the same run).
+7.8% of 75 Hz over supply and temperature (row f0_drift, the same run).
 
 The filter is one current differencing transconductance amplifier (a CDU
 and an OTA) and two resistor-emulating transconductors (RGM a and RGM b) in
-a two-integrator loop on C1 = 102 pF and C2 = 98 pF. Every signal-path PMOS
+a two-integrator loop on C1 = 80 pF and C2 = 98 pF. Every signal-path PMOS
 is a dynamic-threshold pfet_01v8 with its well tied to its gate, which lets
 the pairs run in weak inversion at 1.0 V. The trim mirror scales the bias of
 the OTA and both RGMs together, so f0 follows the trimmed current while Q
@@ -28,10 +28,7 @@ B = gmR_a/C1 and w0^2 = alpha_p gm gmR_b/(C1 C2), the output is
    I_BP/I_in = alpha_n (gm/gmR_a) s B/(s^2 + s B + w0^2).
 
 The OTA runs at 0.96 times RGM a's current, which takes back the +0.35 dB
-that the loop's excess phase adds to the gain at f0, and RGM b at 44/56 of
-it. C1 and RGM a's gmR are both 56/44 of what f0 and Q alone need, so z
-swings less and every core's current swing stays well under its DC at the
-lowest trimmed currents, which sets THD. At DC the second
+that the loop's excess phase adds to the gain at f0. At DC the second
 integrator holds C2's current at zero, so noise that enters the loop reaches
 bp with the band-pass shape, as the input does. Only the sense cell's sink
 and the reference chain that sets it reach bp unshaped.
@@ -64,27 +61,26 @@ Pins
 The output holds its gain as long as bp stays above its compliance level,
 the lowest bp at which the gain at f0 moves by no more than 0.1 dB. The
 ``compliance`` bench pushes bp down from the load's level with a DC source
-in series with the load and finds 0.145 V at tt, 0.146 V at ss_cold and
-0.179 V at ff_hot (``make blocks`` of the run below, extracted). The stack
+in series with the load and finds 0.143 V at tt, 0.142 V at ss_cold and
+0.178 V at ff_hot (``make blocks`` of the run below, extracted). The stack
 under bp is the sink and the sense cascode, with s held near 0.27 to 0.37 V
 by the booster. With the benches' load bp sits at 0.73, 0.51 and
-0.98 V, so a host's mirror input may drop up to 0.95 V at tt, 0.85 V at
+0.98 V, so a host's mirror input may drop up to 0.96 V at tt, 0.86 V at
 ss_cold (1.0 V) and 1.02 V at ff_hot (1.2 V) below VDD.
 
 These drops hold the gain at f0, not THD. With a DC source in series with
-the benches' load that brings bp down to 0.15 V (0.18 V at 1.2 V), which
-is the drops above at the three corners, THD reads 1.99% at tt, 1.83% at
-ss_cold and 1.97% at ff_hot, next to the 2% limit, and over it at three of
-the six 0 C conditions of row thd_cold: 2.07% at tt and 2.44% at ff, both
-at 1.0 V, and 2.20% at ff and 1.2 V. With a diode-connected pfet_01v8 of
-W/L 2/2 um as the load it reads 2.32% at ss_cold, and up to 2.63% (ff,
-1.0 V) at row thd_cold's conditions. These figures come from the thd
-bench with its load changed in a copy of commit e652f0c, run once on the
-extracted cells at the three corners and at row thd_cold's conditions;
-they are not part of ``make`` or CI. The THD rows (thd and thd_cold), the
-supply-tone row and the noise row are met with the benches' load, which
-drops 0.22 to 0.49 V over the corners, so a host's mirror input must drop
-no more than that load does at the same corner.
+the benches' load that brings bp down to 0.15 V (0.18 V at 1.2 V), just
+above the compliance levels, THD reads 2.21% at tt, 2.08% at ss_cold and
+2.25% at ff_hot, over the 2% limit at each corner, and 1.95 to 2.91% at the
+six 0 C conditions of row thd_cold, the most at ff and 1.0 V. With a
+diode-connected pfet_01v8 of W/L 2/2 um as the load it reads 2.52% at
+ss_cold, where bp falls to 0.14 V, and up to 3.17% (ff, 1.0 V) at row
+thd_cold's conditions. These figures come from the thd bench with its load
+changed in a copy of commit da23cb1, run once on the extracted cells at the
+three corners and at row thd_cold's conditions; they are not part of
+``make`` or CI. The thd, supply-tone and noise rows are met with the
+benches' load, which drops 0.22 to 0.49 V over the corners, so a host's
+mirror input must drop no more than that load does at the same corner.
 
 Operating conditions
 --------------------
@@ -101,7 +97,7 @@ Operating conditions
    * - reference iref
      - 5 nA x T/300.15 K
    * - input
-     - up to 2 nA peak at 75 Hz for 2% THD; the benches shunt iin by 1 GOhm and 5 pF
+     - up to 2 nA peak at 75 Hz for 2% THD, except at ff and 0 C, where THD exceeds 2%: 2.10% at 1.0 V and 2.05% at 1.2 V (row thd_cold, the run below); the benches shunt iin by 1 GOhm and 5 pF
    * - code
      - set by the trim procedure at 27 C and 1.1 V, then held
 
@@ -120,7 +116,7 @@ the row's unit where the limit is zero.
 
 .. rows: generated by scripts/datasheet_table.py, do not edit by hand
 
-Figures of the whole sign-off run that .ci/run made on a clean clone of commit d5ec908. Each corner shows its worst figure.
+Figures of the whole sign-off run that .ci/run made on a clean clone of commit da23cb1. Each corner shows its worst figure.
 
 .. list-table::
    :header-rows: 1
@@ -134,123 +130,123 @@ Figures of the whole sign-off run that .ci/run made on a clean clone of commit d
      - Source
      - Status
    * - function_tt
-     - -0.1285
+     - -0.09419
      -
      -
      - at least -1 and at most 1 dB
-     - 87.2% of the limit
+     - 90.6% of the limit
      - extracted
      - met
    * - function_corners
-     - -0.1285
-     - -0.1584
-     - -0.249
+     - -0.09419
+     - -0.1192
+     - -0.2196
      - at least -1 and at most 1 dB
-     - 75.1% of the limit
+     - 78% of the limit
      - extracted
      - met
    * - trim_reach
-     - 0.3497
-     - 0.3775
-     - 0.7105
+     - 0.5128
+     - 0.08653
+     - 0.5905
      - at most 3 %
-     - 76.3% of the limit
+     - 80.3% of the limit
      - extracted
      - met
    * - trim_select
-     - 0.3497
-     - 0.3775
-     - 0.7105
+     - 0.5128
+     - 0.0865
+     - 0.9055
      - at most 3 %
-     - 76.3% of the limit
+     - 69.8% of the limit
      - model, then extracted
      - met
    * - f0_drift
-     - 6.263
-     - 4.728
-     - 7.556
+     - 7.101
+     - 5.021
+     - 7.79
      - at most 12 %
-     - 37% of the limit
+     - 35.1% of the limit
      - extracted
      - met
    * - q_mismatch
-     - 0.9939
-     - 0.8515
-     - 1.005
+     - 0.9996
+     - 0.9951
+     - 1.002
      - at least 0.75 and at most 1.15
-     - 12.6% of the limit
+     - 12.9% of the limit
      - extracted
      - met
    * - gain_mismatch
-     - -0.6513
-     - -0.7051
-     - -0.6097
+     - -0.6236
+     - -0.6774
+     - -0.5832
      - at least -1 and at most 1 dB
-     - 29.5% of the limit
+     - 32.3% of the limit
      - extracted
      - met
    * - supply_tone
-     - 2.87
-     - 5.634
-     - 2.617
+     - 2.374
+     - 4.475
+     - 2.23
      - at most 50 pA
-     - 88.7% of the limit
+     - 91.1% of the limit
      - extracted
      - met
    * - noise
-     - 7.848
-     - 7.331
-     - 8.75
+     - 7.836
+     - 7.306
+     - 8.642
      - at most 10 pA
-     - 12.5% of the limit
+     - 13.6% of the limit
      - extracted
      - met
    * - noise_stretch
-     - 7.848
-     - 7.331
-     - 8.75
+     - 7.836
+     - 7.306
+     - 8.642
      - at most 5 pA
-     - -75% of the limit
+     - -72.8% of the limit
      - extracted
      - missed (stretch, gates nothing)
    * - thd
-     - 1.036
-     - 0.9815
-     - 1.126
+     - 1.352
+     - 1.317
+     - 1.426
      - at most 2 %
-     - 43.7% of the limit
+     - 28.7% of the limit
      - extracted
      - met
    * - power
-     - 93
-     - 92.63
-     - 93.37
+     - 86.74
+     - 86.62
+     - 86.85
      - at most 200 nW
-     - 53.3% of the limit
+     - 56.6% of the limit
      - extracted
      - met
    * - stability
-     - 54.75
-     - 55.39
-     - 54.14
+     - 54.56
+     - 54.96
+     - 54.28
      - at least 45 deg
-     - 20.3% of the limit
+     - 20.6% of the limit
      - extracted
      - met
    * - startup
-     - 29.75
-     - 33.69
-     - 25
+     - 28.02
+     - 31.64
+     - 23.75
      - at most 50 ms
-     - 32.6% of the limit
+     - 36.7% of the limit
      - extracted
      - met
    * - model_f0
-     - 0.0171
-     - 0.0214
-     - 0.0152
+     - 0.0573
+     - 0.0103
+     - 0.0425
      - at most 3 %
-     - 99.3% of the limit
+     - 98.1% of the limit
      - model against extracted
      - met
    * - trim_logic_bench
@@ -286,105 +282,105 @@ Figures of the whole sign-off run that .ci/run made on a clean clone of commit d
      - routed (OpenROAD)
      - met
    * - dtmos_leak
-     - 1.161
-     - 1.569
-     - 1.002
+     - 1.153
+     - 1.558
+     - 1.006
      - at most 2 %
-     - 21.5% of the limit
+     - 22.1% of the limit
      - extracted
      - met
    * - drift_gain
-     - -0.1856
-     - -0.2674
-     - -0.1496
+     - -0.1587
+     - -0.2407
+     - -0.1239
      - at least -1 and at most 1 dB
-     - 73.3% of the limit
+     - 75.9% of the limit
      - extracted
      - met
    * - drift_q
-     - 0.9296
-     - 0.9168
-     - 0.9437
+     - 0.9321
+     - 0.9263
+     - 0.9389
      - at least 0.75 and at most 1.15
-     - 17.9% of the limit
+     - 18.4% of the limit
      - extracted
      - met
    * - trim_mismatch
-     - 0.7225
-     - 0.6
-     - 0.7533
+     - 0.7188
+     - 0.6085
+     - 0.7365
      - at most 3 %
-     - 74.9% of the limit
+     - 75.4% of the limit
      - extracted
      - met
    * - output_conductance
-     - 1.287
-     - 1.956
-     - 1.048
+     - 1.459
+     - 2.206
+     - 1.203
      - at most 3 %
-     - 34.8% of the limit
+     - 26.5% of the limit
      - extracted
      - met
    * - gm_slope_ota
-     - 0.9896
-     - 0.9881
-     - 0.9877
+     - 0.9904
+     - 0.9893
+     - 0.987
      - at least 0.95
-     - 3.97% of the limit
+     - 3.89% of the limit
      - extracted
      - met
    * - gm_slope_rgm
-     - 0.9894
-     - 0.9878
-     - 0.9877
+     - 0.9902
+     - 0.989
+     - 0.987
      - at least 0.95
-     - 3.97% of the limit
+     - 3.89% of the limit
      - extracted
      - met
    * - booster_trough
-     - 47.74
-     - 46.76
-     - 49.65
+     - 48.27
+     - 47.47
+     - 50.21
      - at least 45 deg
-     - 3.92% of the limit
+     - 5.49% of the limit
      - extracted
      - met
    * - sense_impedance
-     - 1.192
-     - 1.389
-     - 1.023
+     - 1.184
+     - 1.391
+     - 1.017
      - at most 2 %
-     - 30.6% of the limit
+     - 30.4% of the limit
      - extracted
      - met
    * - sense_impedance_2f0
-     - 2.101
-     - 2.475
-     - 1.768
+     - 2.088
+     - 2.486
+     - 1.758
      - at most 3 %
-     - 17.5% of the limit
+     - 17.1% of the limit
      - extracted
      - met
    * - sink_floor
      - 2.986
-     - 3.099
+     - 3.098
      - 2.878
      - at least 2.7 nA
      - 6.6% of the limit
      - extracted
      - met
    * - thd_cold
-     - 1.163
-     - 0.9815
-     - 1.445
+     - 1.61
+     - 1.317
+     - 2.1
      - at most 2 %
-     - 27.7% of the limit
+     - -5.02% of the limit
      - extracted
-     - met
+     - missed
 
 .. rows end
 
-The noise row is met at every corner, at most 8.75 pA against 10 pA. The
+The noise row is met at every corner, at most 8.64 pA against 10 pA. The
 bench's reference carries the shot noise of its 5 nA, so the figure
 includes the least that a real reference adds. The ``noise_split`` bench
 (``make blocks`` of the same run, extracted) splits the input-referred
@@ -398,37 +394,37 @@ noise by block, white and flicker apart:
      - ss_cold
      - ff_hot
    * - trim cell (the sense sink and the reference diode, with the trimmed legs)
-     - 6.82
-     - 6.32
-     - 7.65
+     - 6.86
+     - 6.37
+     - 7.60
    * - reference's shot noise (bench)
-     - 2.66
-     - 2.49
-     - 3.00
+     - 2.68
+     - 2.50
+     - 2.98
    * - CDU
-     - 1.90
-     - 1.85
-     - 2.01
+     - 1.84
+     - 1.78
+     - 1.95
    * - OTA
-     - 1.53
-     - 1.50
-     - 1.60
-   * - RGM a
-     - 1.06
-     - 1.02
-     - 1.14
+     - 1.36
+     - 1.33
+     - 1.43
    * - RGM b
      - 0.97
      - 0.92
-     - 1.06
+     - 1.05
+   * - RGM a
+     - 0.95
+     - 0.90
+     - 1.02
    * - sense cell (cascode, booster and its load)
      - 0.19
      - 0.17
      - 0.23
    * - total (white, flicker)
-     - 7.85 (6.69, 4.10)
-     - 7.33 (6.22, 3.88)
-     - 8.75 (7.52, 4.48)
+     - 7.84 (6.66, 4.12)
+     - 7.31 (6.19, 3.89)
+     - 8.64 (7.41, 4.44)
 
 At DC the second integrator holds C2's current at zero, so every noise
 current that enters the loop reaches bp with the band-pass shape and weighs
@@ -444,21 +440,21 @@ one device, names them:
      - ss_cold
      - ff_hot
    * - sense sink, 56 units of nfet_01v8 5/16 um on ib_s
-     - 4.98 (4.42, 2.30)
-     - 4.57 (4.03, 2.14)
-     - 5.68 (5.06, 2.58)
+     - 5.02 (4.45, 2.32)
+     - 4.60 (4.06, 2.16)
+     - 5.65 (5.04, 2.57)
    * - trim reference diode, 104 units of nfet_01v8 2.5/8 um
-     - 4.64 (3.34, 3.22)
-     - 4.36 (3.12, 3.05)
-     - 5.10 (3.71, 3.49)
+     - 4.67 (3.36, 3.25)
+     - 4.39 (3.14, 3.07)
+     - 5.07 (3.69, 3.47)
    * - reference's shot noise
-     - 2.66
-     - 2.48
-     - 3.00
+     - 2.68
+     - 2.50
+     - 2.98
    * - largest single device in the loop (the OTA's xp copy)
-     - 0.94
-     - 0.92
-     - 0.97
+     - 0.83
+     - 0.82
+     - 0.86
 
 The sink's flicker at bp at 1 Hz is 23.5, 23.1 and 24.2 fA/rtHz against its
 own 2qI of 32.6, 31.5 and 34.4 fA/rtHz at 3.31, 3.10 and 3.70 nA (tt,
@@ -476,14 +472,14 @@ shot noise adds 5.4 pA, and the tt figure becomes 9.1 pA.
 
 The sense cell holds s with a regulated cascode whose booster is a local
 loop of its own. The stability row takes the least of three margins: the
-filter loop (54.7, 55.4 and 54.1 deg at tt, ss_cold and ff_hot), RGM a
-closed on itself (85.1, 85.5 and 84.7 deg) and the booster at rest (68.3,
-69.8 and 66.7 deg). With the cascode at the trough of a +1 dB peak, I_S
-less 2.24 nA, the booster keeps 47.7, 46.8 and 49.6 deg (row
-booster_trough). The impedance into the sense cell is 1.19, 1.39 and 1.02%
-of C2's reactance at f0, and 2.10, 2.48 and 1.77% of the same at 2 f0
+filter loop (54.6, 55.0 and 54.3 deg at tt, ss_cold and ff_hot), RGM a
+closed on itself (84.4, 85.0 and 84.1 deg) and the booster at rest (68.8,
+70.5 and 67.2 deg). With the cascode at the trough of a +1 dB peak, I_S
+less 2.24 nA, the booster keeps 48.3, 47.5 and 50.2 deg (row
+booster_trough). The impedance into the sense cell is 1.18, 1.39 and 1.02%
+of C2's reactance at f0, and 2.09, 2.49 and 1.76% of the same at 2 f0
 (rows sense_impedance and sense_impedance_2f0). From the supply ramp the
-booster brings s within 2 mV of its final level after 12.4, 17.8 and 2.5 ms,
+booster brings s within 2 mV of its final level after 3.2, 12.2 and 2.6 ms,
 at 0.32, 0.37 and 0.27 V (``startup``, all from the run above).
 
 Model
@@ -508,45 +504,43 @@ frequency, as in the benches.
      - Noise model (bench)
    * - tt
      - 18
-     - 74.74 Hz
-     - 74.75 Hz
-     - 0.928
-     - -0.16 dB
-     - 7.89 pA (7.85)
+     - 75.38 Hz
+     - 75.34 Hz
+     - 0.931
+     - -0.13 dB
+     - 7.88 pA (7.84)
    * - ss_cold
-     - 26
-     - 71.45 Hz
-     - 71.44 Hz
-     - 0.914
-     - -0.18 dB
-     - 7.36 pA (7.33)
+     - 25
+     - 71.60 Hz
+     - 71.59 Hz
+     - 0.923
+     - -0.15 dB
+     - 7.34 pA (7.31)
    * - ff_hot
      - 11
-     - 80.67 Hz
-     - 80.68 Hz
-     - 0.943
-     - -0.16 dB
-     - 8.86 pA (8.75)
+     - 80.84 Hz
+     - 80.88 Hz
+     - 0.940
+     - -0.12 dB
+     - 8.75 pA (8.64)
 
 Over all 32 codes at 27 C and 1.1 V the model's f0 (bench ``trim_model`` of
-the same run) lies within -0.08 to +0.05% of the transistors' (the 32-code
+the same run) lies within -0.09 to +0.05% of the transistors' (the 32-code
 sweep of row trim_reach, same run). The model is small-signal, like the
 specification's f0. Its gain and Q over temperature at the searched code
-come out at -0.28 to -0.14 dB and 0.913 to 0.945 (model bench at 0, 27 and
-70 C, each corner's supply), against -0.27 to -0.13 dB and 0.913 to 0.944
+come out at -0.25 to -0.12 dB and 0.920 to 0.940 (model bench at 0, 27 and
+70 C, each corner's supply), against -0.24 to -0.10 dB and 0.919 to 0.939
 from the drift bench on transistors. The model's noise splits the same way
 as the transistors': the sense cell, its sink, the reference diode and the
 reference at bp, and every other block through the loop's shape.
 
 The phase lag outside the loop (input node, CDU n path and the sense cell)
-is 1.99 to 2.16 clocks of 32.768 kHz at the tone over the three corners.
+is 2.02 to 2.16 clocks of 32.768 kHz at the tone over the three corners.
 The loop's own excess phase puts the peak-gain frequency above the
 frequency of zero loop phase, so a filter whose f0 is exactly 75 Hz shows
-3.41 to 4.00 clocks of lag at the tone (3.72 at tt, bench ``trim_model``).
-The trim controller subtracts 4.00 clocks an edge (``LAG_QUARTERS = 16``),
-the tt figure of the circuit before C1 and RGM a's current grew by 56/44,
-whose faster folds took about 0.3 clocks off the lag. The search on the
-model still ends on the nearest code at every corner (row trim_select).
+3.72 to 4.30 clocks of lag at the tone (4.01 at tt, bench ``trim_model``).
+The trim controller subtracts the tt figure to the nearest quarter clock,
+4.00 clocks an edge (``LAG_QUARTERS = 16``).
 
 Trim procedure
 --------------
@@ -614,12 +608,11 @@ macro's 1.0 to 1.2 V, below that range, where no timing has been run. The
 setup slack at 1.28 V is some 24 us of the 30.5 us period.
 
 The search was run on transistors by ``make trim-transistors`` at commit
-d5ec908 (the circuit of the run above): the controller's RTL in Icarus
+f6f7b6e (the circuit of the run above): the controller's RTL in Icarus
 through ngspice's d_cosim, against the whole extracted filter, with both
 comparators as ideal bench elements, at 27 C and 1.1 V at each process
-corner. The three corners ran side by side in 27 minutes, beside another
-simulation job on the same machine. The code nearest 75 Hz comes from the
-AC search on the same netlist.
+corner. The three corners ran side by side in about ten minutes. The code
+nearest 75 Hz comes from the AC search on the same netlist.
 
 .. list-table:: Production trim on transistors
    :header-rows: 1
@@ -629,38 +622,42 @@ AC search on the same netlist.
      - f0 there
      - Error
      - Nearest code
+     - f0 there
      - done at
      - error
    * - tt
+     - 17
+     - 74.36 Hz
+     - 0.85%
      - 18
-     - 74.74 Hz
-     - 0.35%
-     - 18
+     - 75.39 Hz
      - 450 ms
      - 0
    * - ss
-     - 26
-     - 74.72 Hz
-     - 0.38%
-     - 26
+     - 25
+     - 74.94 Hz
+     - 0.09%
+     - 25
+     - 74.94 Hz
      - 450 ms
      - 0
    * - ff
      - 11
-     - 74.47 Hz
-     - 0.71%
+     - 74.56 Hz
+     - 0.59%
      - 11
+     - 74.56 Hz
      - 450 ms
      - 0
 
-The search ended on the nearest code at every corner, as the search on the
-model (row trim_select) did. On the circuit before C1 and RGM a's current
-grew by 56/44 the same run had ended one code below the nearest at tt. The
-transient reads the lag of each edge against the AC phase with a spread of
-a clock or so at a 0.5 nA tone, a difference that is not explained, so a
-code within about half a step of the boundary can fall either way.
-``done`` came at 450 ms in the bench because the start pulse is at 50 ms,
-so the search itself took 400 ms.
+At tt the search ended one code below the nearest, where code 18 is 0.51%
+above 75 Hz and code 17 0.85% below it, both well inside the 3% that the
+trim rows allow. The transient reads the lag of each edge against the AC
+phase with a spread of a clock or so at a 0.5 nA tone, a difference that
+is not explained, so a code within about half a step of the boundary can
+fall either way. The search on the model (row trim_select) selected codes
+18, 25 and 12, within 0.91% of 75 Hz. ``done`` came at 450 ms in the bench
+because the start pulse is at 50 ms, so the search itself took 400 ms.
 
 Curves
 ------

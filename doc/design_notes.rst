@@ -473,8 +473,8 @@ Crossings
 
 ``make crossings`` runs the shortest benches and thd at the
 specification's crossings, outside CI. The table holds its run on commit
-d5ec908 (27 minutes on 6 jobs, beside another simulation job, every cell
-extracted). The ss crossings carry high resistance and capacitance and the
+da23cb1 (13 minutes on 6 jobs, beside a two-job simulation for most of
+it, every cell extracted). The ss crossings carry high resistance and capacitance and the
 ff ones low, except the last two, which set the transistors against the
 passives. ss_lowcap is ss at 1.0 V and 0 C with low resistance and
 capacitance, and ff_highcap is ff at 1.2 V and 70 C with high resistance
@@ -495,89 +495,81 @@ the ``headroom`` bench prints.
      - Headroom (mV)
      - THD (%)
    * - ss, 0 C, 1.0 V
-     - 26
-     - -0.16
-     - 1.57
-     - 1.96
-     - 0.988 / 0.988
-     - -30 (miss)
-     - 0.98
-
-   * - ss, 0 C, 1.2 V
-     - 26
-     - -0.15
-     - 1.58
-     - 1.94
-     - 0.988 / 0.988
-     - 146
-     - 0.96
-
-   * - ss, 70 C, 1.0 V
-     - 26
-     - -0.30
-     - 1.57
-     - 1.96
+     - 25
+     - -0.12
+     - 1.56
+     - 2.21
      - 0.989 / 0.989
+     - -18 (miss)
+     - 1.32
+   * - ss, 0 C, 1.2 V
+     - 25
+     - -0.11
+     - 1.56
+     - 2.19
+     - 0.989 / 0.989
+     - 145
+     - 1.29
+   * - ss, 70 C, 1.0 V
+     - 25
+     - -0.28
+     - 1.56
+     - 2.21
+     - 0.988 / 0.988
      - 29
-     - 0.81
-
+     - 1.02
    * - ff, 70 C, 1.0 V
      - 11
-     - -0.24
-     - 0.99
-     - 1.06
-     - 0.988 / 0.988
+     - -0.21
+     - 1.00
+     - 1.22
+     - 0.987 / 0.987
      - -19 (miss)
-     - 1.14
-
+     - 1.45
    * - ff, 70 C, 1.2 V
      - 11
-     - -0.25
-     - 1.00
-     - 1.05
-     - 0.988 / 0.988
+     - -0.22
+     - 1.01
+     - 1.20
+     - 0.987 / 0.987
      - -18 (miss)
-     - 1.13
-
+     - 1.43
    * - ff, 0 C, 1.0 V
      - 11
-     - -0.14
-     - 0.99
-     - 1.06
-     - 0.985 / 0.985
-     - -9 (miss)
-     - 1.45
-
+     - -0.11
+     - 1.00
+     - 1.22
+     - 0.987 / 0.986
+     - 2
+     - 2.10 (miss)
    * - ff, 0 C, 1.2 V
      - 11
-     - -0.13
-     - 1.00
-     - 1.05
-     - 0.985 / 0.985
+     - -0.10
+     - 1.01
+     - 1.20
+     - 0.987 / 0.986
      - 98
-     - 1.41
-
+     - 2.05 (miss)
    * - ss_lowcap
-     - 9
-     - -0.11
-     - 1.94
-     - 1.96
-     - 0.988 / 0.988
-     - -24 (miss)
-     - 1.41
-
+     - 8
+     - -0.07
+     - 1.93
+     - 2.21
+     - 0.989 / 0.989
+     - -12 (miss)
+     - 2.40 (miss)
    * - ff_highcap
      - 29
-     - -0.29
+     - -0.28
      - 0.80
-     - 1.05
-     - 0.988 / 0.988
+     - 1.20
+     - 0.987 / 0.987
      - -9 (miss)
-     - 0.78
+     - 1.00
 
-Every row that the benches judge is met. THD is highest at ff and 0 C and
-at ss_lowcap, the two cases with the least trimmed current against the
-2 nA input (see "THD above 2% at the lowest trimmed currents"). The
+THD is over 2% at ff and 0 C and at ss_lowcap, the cases with the least
+trimmed current against the 2 nA input (see "THD above 2% at the lowest
+trimmed currents"); every other row that the benches judge is met. The
 headroom misses are two kinds of leg. At ff and 70 C, and at ff_highcap,
 p sits near 0.19 V, and the top device of RGM b's on copy, which drains
 into p, has about 3.4 U_T instead of 4. p is the self-cascoded lvt diode of
@@ -585,14 +577,13 @@ the CDU's p path, about 120 nS, so the leg's loss of output resistance
 costs little current. The ``on_loss`` bench measures it on a copy of RGM b
 held at the filter's levels, as the leg's current with its drain at p
 against 0.2 V above p. It reads 0.32% at tt, 0.43% at ss_cold and 0.27% at
-ff_hot (``make blocks`` of the whole run of commit d5ec908, extracted). At
-ss and 0 C, at ss_lowcap and at ff, 0 C and 1.0 V the trim outputs' lvt
-cascodes sit under their floor, 30, 24 and 9 mV at worst, while the legs
-and cascode as one stack keep their margin. Both cases are on the pending
-list with these figures rather than mended. dtmos_leak at ss_lowcap, 1.94%
-against 2%, is the thinnest margin of the run; the low capacitance makes
-the search pick code 9, and the smaller currents leave the wells' share
-larger.
+ff_hot (``make blocks`` of the whole run of commit da23cb1, extracted). At
+ss and 0 C and at ss_lowcap the trim outputs' lvt cascodes sit under their
+floor, 18 and 12 mV at worst, while the legs and cascode as one stack keep
+their margin. Both cases are on the pending list rather than mended.
+dtmos_leak at ss_lowcap, 1.93% against 2%, is the thinnest met margin of
+the run; the low capacitance makes the search pick code 8, and the smaller
+currents leave the wells' share larger.
 
 f0 followed the supply through the trim legs
 --------------------------------------------
@@ -864,19 +855,22 @@ for the dummies alone and runs the VSS spine up to it.
 THD above 2% at the lowest trimmed currents
 -------------------------------------------
 
-The thd row was met at its own corners (1.35, 1.32 and 1.43% at tt, ss_cold
-and ff_hot, whole run of commit 45ae919), but the same bench read 2.10% at
-ff, 0 C and 1.0 V and 2.05% at 1.2 V (code 11), 1.61% at tt and 0 C, and
-2.40% at the ss_lowcap crossing, ss transistors with low R and C at 0 C and
-1.0 V (code 8) (``signoff sim`` of ``thd`` at commit 9aa6988, extracted).
-The second harmonic led, 1.81% at ff, 0 C and 1.0 V. Over these cases THD
-went roughly as the inverse square of the trimmed current. The input is a
-fixed 2 nA, while the PTAT bias is least at 0 C and a die with low MIM
-capacitance selects a low code, so the cores' current swing is largest
-against their DC there.
+The thd row is met at its own corners (1.35, 1.32 and 1.43% at tt, ss_cold
+and ff_hot), but row thd_cold, the same bench at 0 C and both ends of the
+supply at every process corner, reads 2.10% at ff, 0 C and 1.0 V and 2.05%
+at 1.2 V (code 11), against 2% (whole run of commit da23cb1, extracted). At
+tt and 0 C it reads 1.61 and 1.57%, and ``make crossings`` on the same
+commit reads 2.40% at ss_lowcap, ss transistors with low R and C at 0 C
+and 1.0 V (code 8). The second harmonic led, 1.81% at ff, 0 C and 1.0 V
+(``signoff sim`` of ``thd`` at commit 9aa6988, the same circuit,
+extracted). Over these cases THD went roughly as the inverse square of the
+trimmed current. The input is a fixed 2 nA, while the PTAT bias is least at
+0 C and a die with low MIM capacitance selects a low code, so the cores'
+current swing is largest against their DC there. The miss stands: row
+thd_cold is on the pending list with the ff figures.
 
 A one-off deck of the whole filter at ff, 0 C, 1.0 V and code 11 (the
-extracted cells of that run, not part of the project) put zero-volt
+extracted cells of commit 9aa6988, not part of the project) put zero-volt
 sources at every block's ports and fitted each block's output current to
 its input and the input's derivative. The OTA, RGM a, RGM b and the CDU
 each left about 1% of second harmonic of their own. The OTA alone, driven
@@ -898,7 +892,7 @@ schematics, at ff (code 11) and at ss_lowcap (code 8):
    * - Change
      - THD at ff, 0 C, 1.0 V
      - THD at ss_lowcap
-     - Cost
+     - Cost, and why it was left out
    * - none (schematic OTA and RGM)
      - 2.07%
      - 2.36%
@@ -916,32 +910,60 @@ schematics, at ff (code 11) and at ss_lowcap (code 8):
    * - the OTA, RGM a and C1 at 1.25 times their current and size
      - 1.45%
      - 1.47%
-     - about 9 nA, and 11 MIM units
+     - about 9 nA and 11 MIM units; at 56/44, as committed, three of the
+       trim outputs' cascodes sat 25 to 66% further under their floor,
+       against the tenth that a listed miss may grow
 
-The last is committed, at 56/44, the nearest ratio that a symmetric caps
-array gives. gm, gmR_a and C1 grow together, so B = gmR_a/C1, Q
-and the gain at f0 stay where they were, z swings 44/56 as far, and the OTA's
-and RGM a's sides carry 56/44 of their DC for the same signal, which also
-moves each fold's pole up by that factor. RGM b, C2, the CDU and the sense
-cell are unchanged, so w0 and the sense rows are too. The rgm cell's bias
-diode is 50.3 um wide instead of 64 and the OTA's 52.25 instead of 66.5,
-which keeps the OTA at 0.96 of RGM a. RGM b shares the rgm cell, so its trim
-unit is 1.965 um instead of 2.5, and it keeps its former current. C1 has 56
-units and C2 keeps 54. The caps array is 7 rows of 16 columns, where a
-plain checkerboard of column pairs is no longer point-symmetric, so the
-right half mirrors the left one, and the two units at the centre are
-dummies.
+The third change went in as commit d5ec908 and was undone by commit da23cb1.
+gm, gmR_a and C1 grew together by 56/44, the nearest ratio that a symmetric
+caps array gives, so B, Q and the gain at f0 stayed where they were and z
+swung 44/56 as far. The rgm cell's bias diode went from 64 to 50.3 um and
+the OTA's from 66.5 to 52.25 um, RGM b moved to a 1.965 um trim unit to keep
+its current, and the caps array went to 7 rows of 16 columns. The whole run
+of commit d5ec908 (extracted) read THD of 1.04, 0.98 and 1.13% at tt,
+ss_cold and ff_hot and 1.45 and 1.41% at ff and 0 C (1.0 and 1.2 V), with
+power up from 86.7 to 93.0 nW at tt. The narrower diodes carry the same
+trim current at a higher density, so each one's V_SG rose and the trim
+output that it sits on dropped by about 11 mV, which comes off the lvt
+cascode under that output. That grows the listed miss trim_cascode_region.
+Margin is V(ib_x) - V(x_c) against 4 U_T, as the ``headroom`` bench
+defines it, at ss, 1.0 V, 0 C, high R and C, code 26, input at zero, with
+the 5 nA PTAT reference and bp into the benches' load (one-off runs of the
+headroom deck with the code held, schematic cells of commit 9aa6988 against
+extracted cells of commit 05094e6, whose schematic cells gave the same; not
+part of ``make`` or CI):
 
-The whole run of commit d5ec908 (extracted) reads THD of 1.04, 0.98 and
-1.13% at tt, ss_cold and ff_hot, and the new row thd_cold, the thd bench at
-0 C and both supply ends at every process corner, 1.16 / 1.14% at tt,
-0.98 / 0.96% at ss_cold and 1.45 / 1.41% at ff (1.0 / 1.2 V). ``make
-crossings`` on commit d5ec908 gave 1.41% at ss_lowcap (code 9), and every
-crossing under 1.5% (Crossings below). Power
-rose from 86.7 to 93.0 nW at tt, and the noise at ff_hot from 8.64 to
-8.75 pA. The narrower bias diodes take about 11 mV more from the OTA's and
-RGM a's trim outputs at ss_cold, where their cascodes now sit 27.9 and
-29.6 mV under 4 U_T (pending list), and supply_tone at ss_cold rose from
-4.5 to 5.6 pA. The trim controller's nominal lag was set on the former
-circuit. The model's lag at a 75 Hz f0 fell from 4.01 to 3.72 clocks at
-tt, and the controller keeps 16 quarter clocks (see the datasheet).
+.. list-table::
+   :header-rows: 1
+
+   * - Trim output
+     - Before (mV under 4 U_T)
+     - After (mV under 4 U_T)
+     - Growth
+   * - ib_ota
+     - 17.0
+     - 28.2
+     - 66%
+   * - ib_ra
+     - 18.8
+     - 30.0
+     - 60%
+   * - ib_rb
+     - 18.8
+     - 23.5
+     - 25%
+   * - ib_cdu
+     - 18.1
+     - 18.1
+     - none
+
+The pending list's own figures, at each run's selected code at ss_cold,
+went the same way: 16.3 mV (ib_ota) and 17.4 to 18.1 mV under 4 U_T
+(``make blocks`` of the whole run of commit da23cb1, the circuit of commit
+9aa6988, extracted) against 27.9, 29.6, 23.2 and 17.7 mV (``make blocks`` of
+the whole run of commit d5ec908, extracted), and the stacks of legs and
+cascode went from 60 to 62 mV over their floor to 48 to 60 mV. At ff, 0 C
+and 1.0 V (code 11) the OTA's and RGM a's trim cascodes went from 3.6 and
+1.9 mV over the floor (``make crossings`` on commit da23cb1) to 9 mV under
+at worst (``make crossings`` on commit d5ec908), and at ss_lowcap from
+12 to 24 mV under. No row guards that figure, and the change was left out.

@@ -497,3 +497,9 @@ run of commit 45ae919 (extracted) unless an entry says otherwise.
      - A test compares the two line by line, the probes aside, and the
        probed sense cell with ``cells/sense.spice``
      - ``test_stab_top.py``
+   * - THD at the least trimmed current
+     - 2.10% at ff, 0 C, 1.0 V, outside the thd row's corners
+     - moderate
+     - Not mended: three attempts each cost another row or a listed miss
+       (design notes)
+     - thd_cold, open (whole run of commit da23cb1)
