@@ -117,6 +117,7 @@ def test_missing_figure_fails():
     ("g_ota", -GM),
     ("t_bp", GMR),
     ("y_c1", 1j*2*math.pi*75*C2*1.01),
+    ("y_c2", 1j*2*math.pi*75*C2/2),
     ("t_nz", float("nan")),
 ])
 def test_garbled_figure_fails(name, value):
