@@ -471,14 +471,14 @@ of gm.
 Crossings
 ---------
 
-``make crossings`` runs the shortest benches and thd at the
-specification's crossings, outside CI. The table holds its run on commit
-da23cb1 (13 minutes on 6 jobs, beside a two-job simulation for most of
-it, every cell extracted). The ss crossings carry high resistance and capacitance and the
+``make crossings`` runs the shortest benches and thd at the specification's
+crossings, outside CI. The table holds its run on commit da23cb1 (13 minutes
+on 6 jobs, beside a two-job simulation for most of it, every cell
+extracted). The ss crossings carry high resistance and capacitance and the
 ff ones low, except the last two, which set the transistors against the
 passives. ss_lowcap is ss at 1.0 V and 0 C with low resistance and
-capacitance, and ff_highcap is ff at 1.2 V and 70 C with high resistance
-and capacitance. The dtmos bench runs at 70 C and the gout bench at 0, 27
+capacitance, and ff_highcap is ff at 1.2 V and 70 C with high resistance and
+capacitance. The dtmos bench runs at 70 C and the gout bench at 0, 27
 and 70 C at every crossing, because their rows say so. The gain is
 function_corners' figure, and headroom is the least margin over 4 U_T that
 the ``headroom`` bench prints.

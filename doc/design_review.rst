@@ -500,6 +500,6 @@ run of commit 45ae919 (extracted) unless an entry says otherwise.
    * - THD at the least trimmed current
      - 2.10% at ff, 0 C, 1.0 V, outside the thd row's corners
      - moderate
-     - Not mended: three attempts each cost another row or a listed miss
+     - Not mended: three attempts each cost another row or listed miss
        (design notes)
-     - thd_cold, open (whole run of commit da23cb1)
+     - thd_cold, open (whole run of commit da23cb1, extracted)
